@@ -80,6 +80,12 @@ mp plate g vref vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.
 mn plate g vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 .ends cdac_inv1
 
+* lift driver, faster than any bit driver so the tops do not dip below ground as the first trial lands
+.subckt cdac_lift vref vss g plate
+mp plate g vref vref sg13_lv_pmos w=8u l=0.13u ng=4 as=0.87p ad=1.1p ps=10.4u pd=10.4u
+mn plate g vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
+.ends cdac_lift
+
 * one side: MSB array, sampling-only unit, lift group, bridge, LSB array, switches
 .subckt cdac_side vref vss vcm ts top lsb b9 b8 b7 b6 b5 bs
 + pg9 pg8 pg7 pg6 pg5 ng9 ng8 ng7 ng6 ng5 g4 g3 g2 g1 g0 glift hold
@@ -102,7 +108,7 @@ mhold bs hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3
 
 * lift group, VSS while tracking and VREF for the whole conversion
 xcl top lift cdac_units5
-xdl vref vss glift lift cdac_inv4
+xdl vref vss glift lift cdac_lift
 
 * bridge, top plate on the LSB node to keep that node's parasitic low
 xcb lsb top cdac_units1

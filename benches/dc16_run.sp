@@ -1,0 +1,24 @@
+* dc16 point: two conversions of one DC input, vd set by benches/dc16.py
+.include $ROOT/benches/adc_fixture.inc
+
+.param tclk=15.625n t0=39.0625n tconv=250n
+
+vinp vinp_src 0 {0.5+vd/2}
+vinn vinn_src 0 {0.5-vd/2}
+
+vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
+vpd pd_src 0 0
+
+.tran 100p {t0+2*tconv+10n}
+
+* the second conversion is the one judged
+.meas tran first_code find v(code) when v(drdy)={vdd/2} fall=1
+.meas tran code find v(code) when v(drdy)={vdd/2} fall=2
+.meas tran lsbp_min min v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbp_max max v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbn_min min v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbn_max max v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
+.meas tran top_min min v(xadc.topp) from={t0+tconv} to={t0+2*tconv}
+.meas tran topn_min min v(xadc.topn) from={t0+tconv} to={t0+2*tconv}
+.end

@@ -1,0 +1,43 @@
+Design failures
+===============
+
+Each entry is a failure met while building the converter, with its cause and the fix that was made.
+
+Top-plate switch too weak at ss_cold
+   The first 2 um MSB top switch measured 1.7 kohm at ss_cold (gate at 1.08 V, source at 0.3 V), against
+   the 400 ohm budget. Body effect at the 0.3 V source costs more than the hand estimate allowed. The switch
+   is now 9 um in six fingers (342 ohm at ss_cold, 111 ohm at ff_hot).
+
+Co-simulation output vector wider than 32 bits
+   The Verilator shim that ``ngspice vlnggen`` builds reads each output bit with ``1 << i`` on an ``int``,
+   so bits above 31 of one port come out wrong. Driving every split gate of both arrays from the logic needs
+   47 outputs. The logic now sends the P code, the driver enable and the lift (27 bits with DOUT and DRDY),
+   and a row of standard cells beside the array makes the split gates and the N-side complement.
+
+Library named ``.so``
+   ``vlnggen`` names its library after the first ``.v`` file on its command line and the RTL is ``.sv``,
+   so it wrote a hidden ``.so``. The Makefile renames it to ``build/cosim/sar_cosim.so``.
+
+Operating point with the top plates floating
+   d_cosim shows an all-zero output vector until its first evaluation, which comes 100 ps after the first
+   input event. All-zero meant the top switches open and the MSB plates floating, so the operating point
+   failed and fell back to a transient one. The wrapper now sends ``idle`` and ``en`` inverted, so the
+   all-zero vector is the idle state (top switches closed, every plate at VSS).
+
+Tops pulled below ground at the end of a frame
+   Releasing the MSB drivers, the lift and the code on one edge raced in the decode cells. Plates at VREF
+   were pulled briefly toward VSS while the tops floated, and the P top reached -0.43 V. Now the MSB drivers
+   let go first with the code held, and the lift and the code clear half a cycle into tracking, when the
+   top switches are closed. The N-side MSB PMOS gate also takes ``en`` (``sg13g2_nand3b_1``), so that
+   releasing ``en`` alone floats both arrays.
+
+First trial dipping below ground
+   As the first trial landed, the P top fell to -0.2 V for about a nanosecond at +0.95 FS, because the
+   five-unit lift group (1 um PMOS) rose more slowly than the bit drivers pulled their plates down. At
+   ff_hot that would open the off top switch. The lift now has its own driver, stronger than any bit
+   driver, and the top stays above 0.05 V.
+
+Kit MOS called with ``m`` at the top of a deck
+   The kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos`` are subcircuits. ngspice accepted ``m`` instances of them
+   inside our subcircuits but not at the top level of a deck ("could not find a valid modelname"). Bench
+   devices use ``x`` instances.
