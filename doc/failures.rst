@@ -41,3 +41,46 @@ Kit MOS called with ``m`` at the top of a deck
    The kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos`` are subcircuits. ngspice accepted ``m`` instances of them
    inside our subcircuits but not at the top level of a deck ("could not find a valid modelname"). Bench
    devices use ``x`` instances.
+
+Junction areas written in square micrometres
+   The first bootstrap gave ``as=0.34u``, which the model reads as square metres, so every junction was a
+   million times too large and the track inverter could not switch. Areas are now written in ``p``.
+
+Boost capacitor bottom plate below ground
+   At the start of tracking the gate charge was drawn through the boost capacitor while its bottom plate
+   floated. The bottom plate dipped to -0.43 V and put 1.75 V on the track-on NMOS. A 2 um pull-down now
+   holds the bottom plate and is released late.
+
+Boosted gate against a plate at VSS
+   The sampling-only plate always starts tracking at VSS, and closing the top switches pulls it to -0.2 V.
+   With a 0.2 ns release of the boost, the finger saw 1.62 V at ff_hot. The bottom plate of the boost
+   capacitor is now held for 1.2 ns after trk rises, so the plates move toward the input before the boost
+   is added (1.37 V).
+
+Discharge cascode over-stressed
+   As tracking ended, the gate discharge cascode saw 1.6 to 1.68 V drain-source because its source was
+   pulled to VSS while the gate was still boosted. The cascode is now six times the discharge device, its
+   source node is held at VDDA while tracking, and the track inverse rises slowly (1.41 V).
+
+Closed-loop phase margin estimate
+   A closed-loop estimate of the Vcm loop gave 91.6 degrees where the loop's real margin was 55 to 61
+   degrees, because the two inputs' transconductances differ at high frequency. The loop is now opened at
+   the inverting input of ``vcm_gen_core`` and measured with Middlebrook's double injection, checked
+   against two other breaks.
+
+Vcm OTA input pair body on the tail
+   With the pair's well on the tail node the margin was 61 degrees with the decap alone. The bulk is now
+   on VDDA, which gives 77 to 79 degrees.
+
+Vcm OTA tail current too high
+   The tail ran at 36 to 41 uA because the 1:1 NMOS copy of the bias has a high output conductance at
+   L = 1 um. The bias diode and its copy are now self-cascoded.
+
+Vcm generator leaking in power-down
+   An NMOS divider switch leaked 48 nA and a longer NMOS bias switch 13 nA at ff_hot, 75 nA in all. The
+   divider now opens through a PMOS at its top with its gate on ``sleep``, the NMOS switches are minimum
+   length, and the bias copy is stacked, which gives 19 nA.
+
+Bias pin starved at ss_cold
+   A 0.5 um bias switch left the IBIAS pin at 1.0 V and only 1.43 uA at ss_cold. The switch is now 2 um wide,
+   and the pin sits at 0.48 V with 2.0 uA.
