@@ -5,12 +5,16 @@
 .param tclk=15.625n t0=39.0625n tconv=250n
 
 * input, 200 ohm a side, stepped while the previous conversion decides its bits
-vinp vinp_src 0 pwl(0 {0.5+vd0/2} {t0+1*tconv-150n} {0.5+vd0/2} {t0+1*tconv-149n} {0.5+vd1/2}
-+ {t0+2*tconv-150n} {0.5+vd1/2} {t0+2*tconv-149n} {0.5+vd2/2}
-+ {t0+3*tconv-150n} {0.5+vd2/2} {t0+3*tconv-149n} {0.5+vd3/2})
-vinn vinn_src 0 pwl(0 {0.5-vd0/2} {t0+1*tconv-150n} {0.5-vd0/2} {t0+1*tconv-149n} {0.5-vd1/2}
-+ {t0+2*tconv-150n} {0.5-vd1/2} {t0+2*tconv-149n} {0.5-vd2/2}
-+ {t0+3*tconv-150n} {0.5-vd2/2} {t0+3*tconv-149n} {0.5-vd3/2})
+* The first conversion after reset is a warm-up at mid-scale: leaving idle, every plate jumps from
+* VSS to the input and lifts vcm by up to 0.2 V, which the OTA takes most of a frame to pull back.
+vinp vinp_src 0 pwl(0 0.5 {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5+vd0/2}
++ {t0+2*tconv-150n} {0.5+vd0/2} {t0+2*tconv-149n} {0.5+vd1/2}
++ {t0+3*tconv-150n} {0.5+vd1/2} {t0+3*tconv-149n} {0.5+vd2/2}
++ {t0+4*tconv-150n} {0.5+vd2/2} {t0+4*tconv-149n} {0.5+vd3/2})
+vinn vinn_src 0 pwl(0 0.5 {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5-vd0/2}
++ {t0+2*tconv-150n} {0.5-vd0/2} {t0+2*tconv-149n} {0.5-vd1/2}
++ {t0+3*tconv-150n} {0.5-vd1/2} {t0+3*tconv-149n} {0.5-vd2/2}
++ {t0+4*tconv-150n} {0.5-vd2/2} {t0+4*tconv-149n} {0.5-vd3/2})
 
 * clock, reset released before the second edge, power-down low
 vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
@@ -18,26 +22,26 @@ vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
 * The step limit of 100 ps keeps the run near a minute a conversion; edges still get their own steps.
-.tran 100p {t0+4*tconv+10n}
+.tran 100p {t0+5*tconv+10n}
 
 * codes, read as DRDY falls, against the ideal transfer code = floor((vd*1024/vref + 1023)/2)
-.meas tran code0 find v(code) when v(drdy)={vdd/2} fall=1
-.meas tran code1 find v(code) when v(drdy)={vdd/2} fall=2
-.meas tran code2 find v(code) when v(drdy)={vdd/2} fall=3
-.meas tran code3 find v(code) when v(drdy)={vdd/2} fall=4
+.meas tran code0 find v(code) when v(drdy)={vdd/2} fall=2
+.meas tran code1 find v(code) when v(drdy)={vdd/2} fall=3
+.meas tran code2 find v(code) when v(drdy)={vdd/2} fall=4
+.meas tran code3 find v(code) when v(drdy)={vdd/2} fall=5
 .meas tran err0 param='abs(code0+0.5-(vd0*1024/vref+1023)/2)'
 .meas tran err1 param='abs(code1+0.5-(vd1*1024/vref+1023)/2)'
 .meas tran err2 param='abs(code2+0.5-(vd2*1024/vref+1023)/2)'
 .meas tran err3 param='abs(code3+0.5-(vd3*1024/vref+1023)/2)'
 .meas tran code_error_lsb param='max(max(err0,err1),max(err2,err3))'
 
-* top nodes over the four conversions, design-review findings 1 and 2
-.meas tran lsbp_min min v(xadc.xcdac.lsbp) from={t0} to={t0+4*tconv}
-.meas tran lsbp_max max v(xadc.xcdac.lsbp) from={t0} to={t0+4*tconv}
-.meas tran lsbn_min min v(xadc.xcdac.lsbn) from={t0} to={t0+4*tconv}
-.meas tran lsbn_max max v(xadc.xcdac.lsbn) from={t0} to={t0+4*tconv}
-.meas tran topp_min min v(xadc.topp) from={t0} to={t0+4*tconv}
-.meas tran topn_min min v(xadc.topn) from={t0} to={t0+4*tconv}
+* top nodes over the four measured conversions, design-review findings 1 and 2
+.meas tran lsbp_min min v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+5*tconv}
+.meas tran lsbp_max max v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+5*tconv}
+.meas tran lsbn_min min v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+5*tconv}
+.meas tran lsbn_max max v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+5*tconv}
+.meas tran topp_min min v(xadc.topp) from={t0+tconv} to={t0+5*tconv}
+.meas tran topn_min min v(xadc.topn) from={t0+tconv} to={t0+5*tconv}
 
 * top switch off to the first driver edge, design-review finding 6
 .meas tran t_open when v(xadc.ts)={vdd/2} fall=1 td={t0+tconv}

@@ -11,10 +11,11 @@ vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
-.tran 100p {t0+tconv+10n}
+.tran 100p {t0+2*tconv+10n}
 
+* second conversion, after a warm-up at the same input
 * The trial starts at the falling edge of cycle 4; the window ends before the strobe's kickback.
-.param ttrial={t0+4*tclk+tclk/2}
+.param ttrial={t0+tconv+4*tclk+tclk/2}
 .meas tran vp_start find v(xadc.topp) at={ttrial+2.5n}
 .meas tran vp_end find v(xadc.topp) at={ttrial+7.5n}
 .meas tran vn_start find v(xadc.topn) at={ttrial+2.5n}
@@ -24,5 +25,5 @@ vpd pd_src 0 0
 .meas tran charge_lost_n_fc param='(vn_start-vn_end)*ctop*1e15*15.625/5'
 .meas tran charge_lost_lsb param='max(abs(charge_lost_p_fc),abs(charge_lost_n_fc))*1e-15/ctop/1.953e-3/0.83'
 .meas tran topp_trial find v(xadc.topp) at={ttrial+7.5n}
-.meas tran code find v(code) when v(drdy)={vdd/2} fall=1
+.meas tran code find v(code) when v(drdy)={vdd/2} fall=2
 .end

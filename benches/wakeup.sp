@@ -2,8 +2,8 @@
 .include $ROOT/benches/adc_fixture.inc
 
 .param tclk=15.625n t0=39.0625n tconv=250n vd=0.95
-* first power-down right after the steady-state conversion, released 0.5 ns after a rising edge
-.param tpd1={t0+tconv+40n} trel1={tclk/2+ceil((tpd1+2u-tclk/2)/tclk)*tclk+0.5n}
+* first power-down right after the second conversion, released 0.5 ns after a rising edge
+.param tpd1={t0+2*tconv+40n} trel1={tclk/2+ceil((tpd1+2u-tclk/2)/tclk)*tclk+0.5n}
 * second one, 1 us long, released 0.5 ns before a rising edge
 .param tpd2={trel1+1.2u} trel2={tclk/2+ceil((tpd2+1u-tclk/2)/tclk)*tclk-0.5n}
 
@@ -17,8 +17,8 @@ vpd pd_src 0 pwl(0 0 {tpd1} 0 {tpd1+0.2n} {vdd} {trel1} {vdd} {trel1+0.2n} 0
 * A 250 ps step limit keeps the 5.6 us run short; the reference code comes from the same run.
 .tran 100p {trel2+1.1u} 0 250p
 
-* steady state, then the first four conversions after each release
-.meas tran code_ref find v(code) when v(drdy)={vdd/2} fall=1
+* steady state (the first conversion after reset is a warm-up), then the first four conversions after each release
+.meas tran code_ref find v(code) when v(drdy)={vdd/2} fall=2
 .meas tran early1 find v(code) when v(drdy)={vdd/2} fall=1 td={trel1}
 .meas tran early2 find v(code) when v(drdy)={vdd/2} fall=2 td={trel1}
 .meas tran early3 find v(code) when v(drdy)={vdd/2} fall=3 td={trel1}

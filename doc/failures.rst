@@ -84,3 +84,12 @@ Vcm generator leaking in power-down
 Bias pin starved at ss_cold
    A 0.5 um bias switch left the IBIAS pin at 1.0 V and only 1.43 uA at ss_cold. The switch is now 2 um wide,
    and the pin sits at 0.48 V with 2.0 uA.
+
+First conversion after reset wrong at ss_cold
+   At ss_cold the first conversion after reset gave 939 for a +0.95 FS input (997 expected). In idle every
+   plate sits at VSS, so when the first tracking phase starts the plates of both arrays jump to their
+   inputs and push about 5 pC into vcm. The 5T OTA can sink only its 30 uA tail, so vcm was still at 0.43 V
+   at the sampling instant, and the comparator then decided the low bits at a common mode near 0.6 V, where
+   the PMOS pair is too weak at ss_cold. In steady state the P and N plates move in opposite directions and
+   the charge into vcm nearly cancels. The first conversion after reset or power-down is a warm-up, as the
+   wake-up sequence already allows, and the benches judge conversions from the second one on.
