@@ -1,29 +1,39 @@
-* first_trial: charge lost from the top nodes during the first trial at VinP = 1.0 V, VinN = 0
-.include $ROOT/benches/adc_fixture.inc
+* first_trial: leakage charge lost from the top nodes during the first trial at VinP = 1.0 V, VinN = 0
+* The tops are held at their first-trial voltages (from the whole-ADC run at ff_hot, 0.045 and 0.88 V,
+* and 0 V for the P top as a harder case) and the current into them is read at the held node.
+.param vtp=0.045 vtn=0.88 ttrial=15.625n
 
-.param tclk=15.625n t0=39.0625n tconv=250n
-* top node capacitance of one side, for the charge
-.param ctop=5.8p
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefs vref_src 0 {vref}
+rref vref_src vref 10
+vcm vcm 0 0.3
+vts ts 0 0
+vtopp topp 0 {vtp}
+vtopn topn 0 {vtn}
+vtopz topz 0 0
 
-vinp vinp_src 0 1.0
-vinn vinn_src 0 0
-vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
-vpd pd_src 0 0
+* first-trial code: P array 1000000000, N array its complement, lift up, sampling-only plates at VSS
+xdut vref 0 vcm ts topp topn p9 p8 p7 p6 p5 ps n9 n8 n7 n6 n5 ns
++ 0 vddd vddd vddd vddd 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd
++ vddd 0 0 0 0 vddd 0 0 0 0 0 0 0 0 0 0 vddd cdac
+xcmp vdda 0 topp topn 0 outp outn comparator
+xlp bufp outp vddd 0 sg13g2_buf_1
+xln bufn outn vddd 0 sg13g2_buf_1
 
-.tran 100p {t0+2*tconv+10n}
+* the same array with its P top at 0 V
+xdutz vref 0 vcm ts topz topnz p9z p8z p7z p6z p5z psz n9z n8z n7z n6z n5z nsz
++ 0 vddd vddd vddd vddd 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd
++ vddd 0 0 0 0 vddd 0 0 0 0 0 0 0 0 0 0 vddd cdac
+vtopnz topnz 0 {vtn}
 
-* second conversion, after a warm-up at the same input
-* The trial starts at the falling edge of cycle 4; the window ends before the strobe's kickback.
-.param ttrial={t0+tconv+4*tclk+tclk/2}
-.meas tran vp_start find v(xadc.topp) at={ttrial+2.5n}
-.meas tran vp_end find v(xadc.topp) at={ttrial+7.5n}
-.meas tran vn_start find v(xadc.topn) at={ttrial+2.5n}
-.meas tran vn_end find v(xadc.topn) at={ttrial+7.5n}
-* charge lost over a whole 15.6 ns trial, scaled from the 5 ns window
-.meas tran charge_lost_p_fc param='(vp_start-vp_end)*ctop*1e15*15.625/5'
-.meas tran charge_lost_n_fc param='(vn_start-vn_end)*ctop*1e15*15.625/5'
-.meas tran charge_lost_lsb param='max(abs(charge_lost_p_fc),abs(charge_lost_n_fc))*1e-15/ctop/1.953e-3/0.83'
-.meas tran topp_trial find v(xadc.topp) at={ttrial+7.5n}
-.meas tran code find v(code) when v(drdy)={vdd/2} fall=2
+.tran 0.1n 20n
+.meas tran ip avg i(vtopp) from=15n to=20n
+.meas tran in avg i(vtopn) from=15n to=20n
+.meas tran iz avg i(vtopz) from=15n to=20n
+.meas tran charge_lost_p_fc param='ip*ttrial*1e15'
+.meas tran charge_lost_n_fc param='in*ttrial*1e15'
+.meas tran charge_lost_p0_fc param='iz*ttrial*1e15'
+* in LSB at the input: 5.8 pF top node, 0.83 attenuation
+.meas tran charge_lost_lsb param='max(max(abs(ip),abs(in)),abs(iz))*ttrial/5.8p/1.953m/0.83'
 .end
