@@ -39,7 +39,7 @@ Findings
      - Short-L StrongARM cross-coupled pairs are below threshold at 1.08 V, ss_cold, so a 3 ns decision is at risk.
      - moderate
      - Long-L input pair and latch.
-     - ``comparator`` at ss_cold with the SR latch and a standard-cell input as load. FINDING5
+     - ``comparator`` at ss_cold with the SR latch and a standard-cell input as load. 0.8 mV decided in 1.55 ns at ss_cold (0.93 ns at tt, 0.72 ns at ff_hot). Closed.
    * - 6
      - Driver enable and top-switch opening on the same edge race at ff, so the tops could capture part of the DAC step.
      - moderate
@@ -54,7 +54,7 @@ Findings
      - At a 0.8 V common mode the PMOS pair cannot decide small inputs at ss_cold.
      - moderate
      - Small decisions happen at the lifted common mode of 0.38 to 0.48 V; large inputs from 0 to 0.9 V need only the right sign.
-     - ``comparator`` at 0.38 and 0.48 V and a set of large-signal cases. FINDING8
+     - ``comparator`` at 0.38 and 0.48 V and a set of large-signal cases. No sign errors over the eleven cases at any of the three corners. Closed.
    * - 9
      - The sampling budget used typical capacitance at ss_cold, where the capacitors are 10 % larger.
      - moderate
@@ -64,9 +64,9 @@ Findings
      - The CI estimate counted only ``dc16`` and ran its inputs one after another.
      - moderate
      - ``dc16`` runs its 16 inputs side by side, and the two-conversion whole-ADC run is timed.
-     - Over the five conversions of ``convert`` the LSB nodes stayed between 0.196 and 1.414 V at every corner (lowest 0.056 V on lsbp at ff_hot), and the MSB tops between -0.018 V (topn, ff_hot) and 0.85 V. ``dc16`` at tt: 0.255 to 1.404 V. Closed.0
+     - ``dc16`` at tt on eight cores: the 16 two-conversion runs took 107 s each on average and 136 s at most, 228 s in all. The whole CI run (build, tests and ``signoff run`` at three corners) took CIWALL. Closed.
    * - 11
      - PD enters only through two flops clocked by CLK. If a microcontroller stops the clock together with PD, the synchronized PD never rises and the Vcm OTA and divider keep drawing about 35 uA.
      - moderate
      - PD sets both synchronizer flops asynchronously, and idle forces its state without a clock, so only the release is synchronized.
-     - ``powerdown`` stops CLK at the moment PD rises and measures the current at ff_hot. Over the five conversions of ``convert`` the LSB nodes stayed between 0.196 and 1.414 V at every corner (lowest 0.056 V on lsbp at ff_hot), and the MSB tops between -0.018 V (topn, ff_hot) and 0.85 V. ``dc16`` at tt: 0.255 to 1.404 V. Closed.1
+     - ``powerdown`` stops CLK at the moment PD rises and measures the current at ff_hot. 0.131 uA against 1 uA. Closed.

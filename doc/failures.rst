@@ -93,3 +93,16 @@ First conversion after reset wrong at ss_cold
    the PMOS pair is too weak at ss_cold. In steady state the P and N plates move in opposite directions and
    the charge into vcm nearly cancels. The first conversion after reset or power-down is a warm-up, as the
    wake-up sequence already allows, and the benches judge conversions from the second one on.
+
+Comparator noise over its budget
+   The first noise estimate gave 0.45 mV rms at the comparator input at tt and 0.54 mV referred to the ADC
+   input, over the 0.5 mV limit. The 8 um input pair ran at a gm/Id of only 6 and its drains charged past
+   the latch threshold in 280 ps, so it integrated too briefly. The pair is now 24 um in twelve fingers. Its
+   gm rises and its drain capacitance stretches the window to 370 ps, which gives 0.25 mV at tt and 0.28 mV
+   at ff_hot, while the ss_cold decision at 0.8 mV still takes only 1.55 ns.
+
+Metastable operating point for comparator noise
+   A first ``.noise`` of the whole comparator in evaluation found the latch balanced at its DC point, where
+   the tail current flows through the latch and leaves the input pair in triode with 30 mV across it. The
+   figure was meaningless. The tail and input pair are now their own subcircuit, and the noise bench holds
+   its drains where they sit halfway through integration.

@@ -1,16 +1,25 @@
 * comparator: PMOS-input StrongARM latch with NOR SR latch
+
+* tail and input pair, apart so that the noise bench can bias them as they integrate
+.subckt comparator_input vdda clkb inp inn dp dn
+* tail
+xtail tail clkb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* input pair
+* 24 um for noise: the wider pair has more gm and its drains integrate longer, 0.28 mV at ff_hot
+* 0.5 um length for offset and flicker noise
+xinp dp inp tail vdda sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xinn dn inn tail vdda sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+.ends comparator_input
+
 .subckt comparator vdda vss inp inn clk outp outn
 
 * clock inverter
 xclkp clkb clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail
-xtail tail clkb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-
-* input pair
-xinp dp inp tail vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xinn dn inn tail vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* tail and input pair
+xinput vdda clkb inp inn dp dn comparator_input
 
 * cross-coupled pmos
 xlpp latp latn dn vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

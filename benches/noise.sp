@@ -1,0 +1,142 @@
+* noise: comparator and sampled kT/C, estimates from .noise
+.param vcmin=0.43 vin=0.5 atten=0.83 units=32
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 10
+xdecap vref 0 vref_decap
+
+* comparator, an integrate-and-dump estimate
+* The pair integrates its differential current on the first-stage nodes until the NMOS
+* latch takes over, so its input noise density is weighted by sinc^2 over that window. The
+* block's own tail and input pair, with drains held where they are halfway through the
+* window, give the density. The window is timed on the whole comparator below.
+vcmin cin 0 {vcmin}
+vdiff cip cin dc 0.5m ac 1
+xpair vdda 0 cip cin pairp pairn comparator_input
+vpairp pairp 0 {vdd/6}
+vpairn pairn 0 {vdd/6}
+hpairp sensep 0 vpairp 1k
+hpairn sensen 0 vpairn 1k
+
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3n 10n)
+rclk clk_src clk 50
+xcmp vdda 0 cip cin clk outp outn comparator
+xloadp outbufp outp vdda 0 sg13g2_buf_1
+xloadn outbufn outn vdda 0 sg13g2_buf_1
+
+* array tracking, 200 ohm a side
+vinp_src vinp_src 0 {vin}
+vinn_src vinn_src 0 {1-vin}
+rinp vinp_src vinp 200
+rinn vinn_src vinn 200
+
+* top-plate common mode, with a 3 pF kit capacitor in place of the generator's own decap
+vcm_src vcm_src 0 0.3
+rcm vcm_src vcm 50
+xcmdecap vcm 0 cap_cmim w=44.7u l=44.7u
+
+* phases and driver gates in the track phase
+* MSB drivers float their plates for the bootstraps, LSB plates, lift and hold sit at VSS.
+vts ts_src 0 {vdd}
+rts ts_src ts 50
+vtrk trk_src 0 {vdd}
+rtrk trk_src trk 50
+vpg pg_src 0 {vdd}
+rpg pg_src pg 50
+vng ng_src 0 0
+rng ng_src ng 50
+vgl gl_src 0 {vdd}
+rgl gl_src gl 50
+vhold hold_src 0 0
+rhold hold_src hold 50
+vcclk cclk_src 0 0
+rcclk cclk_src cclk 50
+
+xbsp vdda 0 vinp trk p9 p8 p7 p6 p5 ps bootstrap
+xbsn vdda 0 vinn trk n9 n8 n7 n6 n5 ns bootstrap
+xcdac vref 0 vcm ts topp topn
++ p9 p8 p7 p6 p5 ps n9 n8 n7 n6 n5 ns
++ pg pg pg pg pg ng ng ng ng ng gl gl gl gl gl
++ pg pg pg pg pg ng ng ng ng ng gl gl gl gl gl
++ gl hold cdac
+xcmpload vdda 0 topp topn cclk loadp loadn comparator
+
+* estimated wiring, as at the top level
+cw_vcm vcm 0 30f
+cw_topp topp 0 8f
+cw_topn topn 0 8f
+cw_ts ts 0 25f
+cw_trk trk 0 25f
+cw_p9 p9 0 10f
+cw_p8 p8 0 8f
+cw_p7 p7 0 6f
+cw_p6 p6 0 5f
+cw_p5 p5 0 5f
+cw_ps ps 0 5f
+cw_n9 n9 0 10f
+cw_n8 n8 0 8f
+cw_n7 n7 0 6f
+cw_n6 n6 0 5f
+cw_n5 n5 0 5f
+cw_ns ns 0 5f
+
+* charge that the top switches will freeze, in volts of input
+* Every unit on a top node holds C (Vtop - Vbottom). The 32 sampling units carry the input,
+* and the lift group, the bridge and the wiring only add top-node charge. The probe loads nothing.
+bqp qp 0 v=(38*v(topp) - 16*v(p9) - 8*v(p8) - 4*v(p7) - 2*v(p6) - v(p5) - v(ps) - v(xcdac.lsbp))/{units}
+bqn qn 0 v=(38*v(topn) - 16*v(n9) - 8*v(n8) - 4*v(n7) - 2*v(n6) - v(n5) - v(ns) - v(xcdac.lsbn))/{units}
+
+* absolute temperature, read back after the operating point
+btemp kelvin 0 v=temper+273.15
+.csparam atten={atten}
+.csparam vdd={vdd}
+
+.control
+* the top switches must be on, or the kT/C estimate means nothing
+op
+let kt = 1.380649e-23*v(kelvin)
+let bottom_gap = abs(v(p9) - v(vinp))
+let top_gap = abs(v(topp) - v(vcm))
+print bottom_gap top_gap
+if bottom_gap > 0.01
+  echo "error: the bootstrap is not tracking"
+  quit 1
+end
+if top_gap > 0.01
+  echo "error: the top switch is open"
+  quit 1
+end
+
+* integration window, from the tail turning on to the latch nodes reaching an NMOS threshold
+tran 2p 4n
+let half = vdd/2
+let threshold = vdd/3
+let latch_common = (v(xcmp.latp) + v(xcmp.latn))/2
+meas tran t_tail when v(xcmp.clkb)=$&half fall=1
+meas tran t_latch when latch_common=$&threshold rise=1
+let window_ps = (t_latch - t_tail)*1e12
+print window_ps
+
+* comparator
+noise v(sensep,sensen) vdiff dec 20 1k 1t
+setplot noise1
+let x = pi*frequency*tran1.window_ps*1e-12
+let weight = (sin(x)/x)^2
+let variance = integ(weight*inoise_spectrum^2)
+let comparator_noise_mv = 1e3*sqrt(variance[length(variance) - 1])
+
+* sampled kT/C
+noise v(qp,qn) vdiff dec 20 1k 1t
+setplot noise4
+let ktc_noise_mv = 1e3*onoise_total
+let ideal_mv = 1e3*sqrt(2*38*op1.kt/(1024*152e-15))
+print ideal_mv
+
+* input-referred total
+let comparator_noise_mv = noise1.comparator_noise_mv
+let input_noise_mv = sqrt((comparator_noise_mv/atten)^2 + ktc_noise_mv^2)
+print comparator_noise_mv ktc_noise_mv input_noise_mv
+.endc
+.end

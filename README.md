@@ -25,12 +25,13 @@ Figures are from the transistor-level schematic with estimated wire loads (no bl
 | conversion (worst code error of four DC points, untrimmed) | at most 4 LSB | 0.4 | 0.4 | 0.4 | schematic, `convert` |
 | dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.49 | CI | CI | schematic, `dc16` |
 | sampling_settling | at most 0.5 LSB | 0.010 | 0.010 | 0.012 | schematic, `sampling` |
-| comparator_decision (0.8 mV at the comparator) | at most 3 ns | 0.91 | 1.64 | 0.68 | schematic, `comparator` |
+| comparator_decision (0.8 mV at the comparator) | at most 3 ns | 0.93 | 1.55 | 0.72 | schematic, `comparator` |
+| input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.31 | 0.26 | 0.35 | schematic, `noise` |
 | vcm_phase_margin | at least 60 deg | 79.3 | 79.1 | 79.5 | schematic, `vcm_loop` |
 | wakeup | at most 1 us | 0.28 | 0.28 | CI | schematic, `wakeup` |
 | power (analog and reference, 4 MS/s) | at most 200 uW | 95.2 | | | schematic, `power` |
 | powerdown_current | at most 1 uA | | | 0.13 | schematic, `powerdown` |
-| input_noise, SNDR, DNL, model agreement, logic rows | | pending | pending | pending | see `signoff/pending` |
+| SNDR, DNL, model agreement, logic rows | | pending | pending | pending | see `signoff/pending` |
 
 "CI" marks a figure made only by the sign-off run in CI, whose table is the one of record.
 
