@@ -64,7 +64,7 @@ Findings
      - The CI estimate counted only ``dc16`` and ran its inputs one after another.
      - moderate
      - ``dc16`` runs its 16 inputs side by side, and the two-conversion whole-ADC run is timed.
-     - ``dc16`` at tt on eight cores: the 16 two-conversion runs took 107 s each on average and 136 s at most, 228 s in all. The whole CI run (build, tests and ``signoff run`` at three corners) took CIWALL. Closed.
+     - A two-conversion whole-ADC run at tt took 107 s on average and 136 s at most when ``dc16`` ran alone with eight runs side by side (228 s for all 16). In the CI run of ``.ci/run`` in a clean clone, where every bench at every corner shares the eight cores, the same runs took 728 s on average and 790 s at most. That CI run took 46 min 17 s in all, 45 min 47 s of it in ``signoff run``, which is over the 30-minute aim. The longest benches were ``wakeup`` (1720 s at tt) and ``convert`` (1158 s at tt). Open: CI time.
    * - 11
      - PD enters only through two flops clocked by CLK. If a microcontroller stops the clock together with PD, the synchronized PD never rises and the Vcm OTA and divider keep drawing about 35 uA.
      - moderate

@@ -106,3 +106,13 @@ Metastable operating point for comparator noise
    the tail current flows through the latch and leaves the input pair in triode with 30 mV across it. The
    figure was meaningless. The tail and input pair are now their own subcircuit, and the noise bench holds
    its drains where they sit halfway through integration.
+
+Endpoint codes moved by the wider comparator pair (cause not found yet)
+   With the 24 um pair the +-0.95 FS points of ``convert`` came out one code toward mid-scale at tt
+   (996 and 26 instead of 997 and 25), and the 16-point endpoint-fit error of ``dc16`` went from 0.49 to
+   1.0 LSB at tt and 1.09 LSB at ss_cold. Both rows are still met. A 16 um pair gives the same codes. Three
+   causes were ruled out by a run each at tt: an extra 60 fF of linear capacitance on each top node with the
+   8 um pair (997 and 25), reltol 1e-4 in place of 1e-3 with the 24 um pair (996 and 26), and memory in the
+   comparator itself (on floating 5.8 pF nodes it decided +-0.1 mV correctly after +-50 mV, and twenty
+   decisions at 0.2 V moved the held difference by 0.05 uV each). The shift is a gain loss near 0.3 % with
+   one 1-code outlier at -0.80 V, and it stays under investigation.

@@ -18,22 +18,22 @@ A split-capacitor CDAC samples the input on the bottom plates of its MSB sub-arr
 
 ## Results
 
-Figures are from the transistor-level schematic with estimated wire loads (no block is drawn yet), each from the run named beside it. The full table with every corner is written by `signoff run` to `build/signoff/adc/spec/table.md`.
+Figures are from the transistor-level schematic with estimated wire loads (no block is drawn yet). Each comes from the bench named beside it, as run by `signoff run signoff/adc.toml` in a clean clone through `.ci/run`. That run writes the full table to `build/signoff/adc/spec/table.md`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source, run |
+| Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| conversion (worst code error of four DC points, untrimmed) | at most 4 LSB | 0.4 | 0.4 | 0.4 | schematic, `convert` |
-| dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.49 | CI | CI | schematic, `dc16` |
+| conversion (worst code error of four DC points, untrimmed) | at most 4 LSB | 1.4 | 0.4 | 1.4 | schematic, `convert` |
+| dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 1.00 | 1.09 | 0.64 | schematic, `dc16` |
 | sampling_settling | at most 0.5 LSB | 0.010 | 0.010 | 0.012 | schematic, `sampling` |
 | comparator_decision (0.8 mV at the comparator) | at most 3 ns | 0.93 | 1.55 | 0.72 | schematic, `comparator` |
 | input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.31 | 0.26 | 0.35 | schematic, `noise` |
 | vcm_phase_margin | at least 60 deg | 79.3 | 79.1 | 79.5 | schematic, `vcm_loop` |
-| wakeup | at most 1 us | 0.28 | 0.28 | CI | schematic, `wakeup` |
-| power (analog and reference, 4 MS/s) | at most 200 uW | 95.2 | | | schematic, `power` |
+| wakeup | at most 1 us | 0.28 | 0.28 | 0.28 | schematic, `wakeup` |
+| power (analog and reference, 4 MS/s) | at most 200 uW | 99.0 | | | schematic, `power` |
 | powerdown_current | at most 1 uA | | | 0.13 | schematic, `powerdown` |
 | SNDR, DNL, model agreement, logic rows | | pending | pending | pending | see `signoff/pending` |
 
-"CI" marks a figure made only by the sign-off run in CI, whose table is the one of record.
+The +-0.95 FS points of `convert` each land one code toward mid-scale at tt and ff_hot, which is where the 1.4 LSB comes from. The same points gave 0.4 LSB with the earlier, narrower comparator input pair (see the design failures).
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their figures and reasons.
 
