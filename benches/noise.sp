@@ -1,11 +1,5 @@
 * noise: comparator and sampled kT/C, estimates from .noise
-.param vcmin=0.43 vin=0.5 atten=0.83 units=32
-
-* supplies and reference
-vdda vdda 0 {vdd}
-vref_src vref_src 0 {vref}
-rref vref_src vref 10
-xdecap vref 0 vref_decap
+.param vcmin=0.43 vinp=0.5 atten=0.83 units=32
 
 * comparator, an integrate-and-dump estimate
 * The pair integrates its differential current on the first-stage nodes until the NMOS
@@ -22,65 +16,28 @@ hpairn sensen 0 vpairn 1k
 
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3n 10n)
 rclk clk_src clk 50
-xcmp vdda 0 cip cin clk outp outn comparator
-xloadp outbufp outp vdda 0 sg13g2_buf_1
-xloadn outbufn outn vdda 0 sg13g2_buf_1
+xwindow vdda 0 cip cin clk windowp windown comparator
+xloadp bufp windowp vdda 0 sg13g2_buf_1
+xloadn bufn windown vdda 0 sg13g2_buf_1
 
-* array tracking, 200 ohm a side
-vinp_src vinp_src 0 {vin}
-vinn_src vinn_src 0 {1-vin}
-rinp vinp_src vinp 200
-rinn vinn_src vinn 200
-
-* top-plate common mode, with a 3 pF kit capacitor in place of the generator's own decap
-vcm_src vcm_src 0 0.3
-rcm vcm_src vcm 50
-xcmdecap vcm 0 cap_cmim w=44.7u l=44.7u
+* array tracking
+.include $ROOT/benches/array_fixture.inc
 
 * phases and driver gates in the track phase
 * MSB drivers float their plates for the bootstraps, LSB plates, lift and hold sit at VSS.
-vts ts_src 0 {vdd}
-rts ts_src ts 50
-vtrk trk_src 0 {vdd}
-rtrk trk_src trk 50
-vpg pg_src 0 {vdd}
-rpg pg_src pg 50
-vng ng_src 0 0
-rng ng_src ng 50
-vgl gl_src 0 {vdd}
-rgl gl_src gl 50
-vhold hold_src 0 0
-rhold hold_src hold 50
-vcclk cclk_src 0 0
-rcclk cclk_src cclk 50
-
-xbsp vdda 0 vinp trk p9 p8 p7 p6 p5 ps bootstrap
-xbsn vdda 0 vinn trk n9 n8 n7 n6 n5 ns bootstrap
-xcdac vref 0 vcm ts topp topn
-+ p9 p8 p7 p6 p5 ps n9 n8 n7 n6 n5 ns
-+ pg pg pg pg pg ng ng ng ng ng gl gl gl gl gl
-+ pg pg pg pg pg ng ng ng ng ng gl gl gl gl gl
-+ gl hold cdac
-xcmpload vdda 0 topp topn cclk loadp loadn comparator
-
-* estimated wiring, as at the top level
-cw_vcm vcm 0 30f
-cw_topp topp 0 8f
-cw_topn topn 0 8f
-cw_ts ts 0 25f
-cw_trk trk 0 25f
-cw_p9 p9 0 10f
-cw_p8 p8 0 8f
-cw_p7 p7 0 6f
-cw_p6 p6 0 5f
-cw_p5 p5 0 5f
-cw_ps ps 0 5f
-cw_n9 n9 0 10f
-cw_n8 n8 0 8f
-cw_n7 n7 0 6f
-cw_n6 n6 0 5f
-cw_n5 n5 0 5f
-cw_ns ns 0 5f
+vhigh high 0 {vdd}
+vlow low 0 0
+rts high ts 50
+rtrk high trk 50
+rpgp high pgp 50
+rpgn high pgn 50
+rngp low ngp 50
+rngn low ngn 50
+rgp high gp 50
+rgn high gn 50
+rglift high glift 50
+rhold low hold 50
+rcclk low cclk 50
 
 * charge that the top switches will freeze, in volts of input
 * Every unit on a top node holds C (Vtop - Vbottom). The 32 sampling units carry the input,
@@ -113,8 +70,8 @@ end
 tran 2p 4n
 let half = vdd/2
 let threshold = vdd/3
-let latch_common = (v(xcmp.latp) + v(xcmp.latn))/2
-meas tran t_tail when v(xcmp.clkb)=$&half fall=1
+let latch_common = (v(xwindow.latp) + v(xwindow.latn))/2
+meas tran t_tail when v(xwindow.clkb)=$&half fall=1
 meas tran t_latch when latch_common=$&threshold rise=1
 let window_ps = (t_latch - t_tail)*1e12
 print window_ps
