@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand. A second review of the plan added the power-down case at the end of the table. Each finding below held for the plan, and each has the test or run that covers it. Figures are from the transistor-level schematic with estimated wire loads, from the runs named in the table (``signoff sim signoff/adc.toml BENCH --corner CORNER``).
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand. A second review of the plan added the power-down case at the end of the table. Each finding below held for the plan, and each has the test or run that covers it. Figures are from the transistor-level schematic with estimated wire loads. Unless the table says otherwise, they come from the CI run of ``.ci/run`` in a clean clone (``signoff run signoff/adc.toml``), and the ``first_trial`` figures from ``signoff sim signoff/adc.toml first_trial --corner ff_hot``, since no row uses that bench.
 
 Findings
 --------
@@ -19,22 +19,22 @@ Findings
      - With the input sampled on every bottom plate, the P-side LSB top node sits at 0.3 - 0.97 VinP during the MSB trials (-0.68 V at +FS), so its reset switch turns on and its junction forward-biases.
      - serious
      - Only the MSB sub-array and a one-unit sampling-only plate sample the input. The LSB plates stay at VSS while tracking.
-     - ``convert`` and ``dc16`` print the LSB top nodes' extremes over conversions that include +-0.95 and +-0.97 FS. Over the five conversions of ``convert`` the LSB nodes stayed between 0.196 and 1.414 V at every corner (lowest 0.056 V on lsbp at ff_hot), and the MSB tops between -0.018 V (topn, ff_hot) and 0.85 V. ``dc16`` at tt: 0.255 to 1.404 V. Closed.
+     - ``convert`` and ``dc16`` print the LSB top nodes' extremes over conversions that include +-0.95 and +-0.97 FS. Over the four measured conversions of ``convert`` the LSB nodes stayed between 0.056 V (lsbp, ff_hot) and 1.413 V (lsbp, ss_cold), and the lowest MSB top was -0.008 V (topn, ff_hot). Over the 16 ``dc16`` runs at each corner the LSB nodes stayed between 0.233 and 1.409 V, and the lowest MSB top was 0.013 V. Closed.
    * - 2
      - At the first trial the MSB top node reaches 0.8 - VinP (-0.2 V at full scale), and at ff_hot the off top switch leaks several LSB.
      - serious
      - A five-unit lift group goes from VSS to VREF after sampling and holds both tops above ground. The lift has its own driver, faster than any bit driver, after a first cut let the top dip to -0.2 V while the first trial landed (see the design failures).
-     - ``first_trial`` at ff_hot, VinP = 1.0 V, prints the charge lost on each top node. At ff_hot the off P switch and the comparator input draw 2 nA at 0.045 V (0.03 fC over the 15.6 ns trial) and 7 nA at 0 V (0.11 fC), 0.012 LSB at worst. The lowest top in the whole-ADC ``convert`` run at ff_hot was -0.018 V. Closed.
+     - ``first_trial`` at ff_hot, VinP = 1.0 V, prints the charge lost on each top node. At ff_hot the off P switch and the comparator input draw 2 nA at 0.045 V (0.03 fC over the 15.6 ns trial) and 7 nA at 0 V (0.11 fC), 0.012 LSB at worst. The lowest top in the whole-ADC ``convert`` run at ff_hot was -0.008 V. Closed.
    * - 3
      - Power-down entered right after a +FS conversion pulls every plate low while the tops float, so the P tops go to -0.69 V and drag vcm below ground.
      - moderate
      - Idle (power-down or reset) closes the top switches at once, without a clock, and then pulls every plate to VSS.
-     - ``wakeup`` and ``powerdown`` print the top and vcm minima on entering power-down. ``powerdown`` at ff_hot: topp no lower than 0.017 V on entering power-down, 0.131 uA in power-down. ``wakeup`` at ss_cold: topp no lower than -0.010 V, vcm falls to 0.073 V while floating in power-down and every conversion after release was within 1 LSB. Closed.
+     - ``wakeup`` and ``powerdown`` print the top and vcm minima on entering power-down. ``powerdown`` at ff_hot: topp no lower than 0.017 V on entering power-down, 0.131 uA in power-down. ``wakeup``: topp no lower than -0.021 V (ff_hot), vcm falls to 0.061 V (ff_hot) while floating in power-down, and every conversion after release was within 1 LSB. Closed.
    * - 4
      - Released just after a clock edge, only the third conversion after release can meet the 1 us wake-up limit.
      - moderate
      - PD is synchronized by two flops on release, the OTA tail is 30 uA, and the wake-up row takes the first conversion from which every later one is within 1 LSB.
-     - ``wakeup`` releases PD 0.5 ns after and 0.5 ns before a rising edge. ``wakeup`` gave 0.281 us at tt and at ss_cold (release after the edge) and 0.266 us (before the edge): the first conversion after release was already within 1 LSB. ff_hot is run in CI. Closed.
+     - ``wakeup`` releases PD 0.5 ns after and 0.5 ns before a rising edge. The release after the edge gave 0.281 us at every corner and the release before it 0.266 us, because the first conversion after release was already within 1 LSB. Closed.
    * - 5
      - Short-L StrongARM cross-coupled pairs are below threshold at 1.08 V, ss_cold, so a 3 ns decision is at risk.
      - moderate
@@ -44,12 +44,12 @@ Findings
      - Driver enable and top-switch opening on the same edge race at ff, so the tops could capture part of the DAC step.
      - moderate
      - The logic enables the drivers on the falling edge of cycle 4, half a cycle after the sampling edge.
-     - ``convert`` prints the time from the top switch opening to the first driver edge. 7.80 ns at ff_hot, 7.82 ns at tt and 7.85 ns at ss_cold. Closed.
+     - ``convert`` prints the time from the top switch opening to the first driver edge. 7.80 ns at ff_hot, 7.82 ns at tt and 7.84 ns at ss_cold. Closed.
    * - 7
      - The boosted gate reaches Vin + 0.91 VDDA (2.2 V) against a plate left at VSS, above the kit's 1.65 V.
      - moderate
      - The boost capacitor's bottom plate is held at VSS for about 1.2 ns after tracking starts, so the plates move toward the input before the boost is added.
-     - ``sampling`` prints the worst gate-source or gate-drain voltage of the switch devices. 1.374 V at ff_hot (1.284 V at tt, 1.301 V at ss_cold). Closed.
+     - ``sampling`` prints the worst gate-source or gate-drain voltage of the switch devices. 1.373 V at ff_hot (1.284 V at tt, 1.301 V at ss_cold). Closed.
    * - 8
      - At a 0.8 V common mode the PMOS pair cannot decide small inputs at ss_cold.
      - moderate
@@ -63,7 +63,7 @@ Findings
    * - 10
      - The CI estimate counted only ``dc16`` and ran its inputs one after another.
      - moderate
-     - ``dc16`` runs its 16 inputs side by side, and the two-conversion whole-ADC run is timed.
+     - A two-conversion whole-ADC run at tt took 107 s on average and 136 s at most when ``dc16`` ran alone with eight runs side by side (228 s for all 16). In the CI run of ``.ci/run`` in a clean clone, where every bench at every corner shares the eight cores, the same runs took 514 s on average and 560 s at most. That CI run took 28 min 19 s in all, 27 min 44 s of it in ``signoff run``, inside the 30-minute aim. The longest benches were ``wakeup`` (1065 s at tt) and ``convert`` (770 s at tt). An earlier CI run that shared the cores with other simulations took 46 min 17 s. Closed.
      - A two-conversion whole-ADC run at tt took 107 s on average and 136 s at most when ``dc16`` ran alone with eight runs side by side (228 s for all 16). In the CI run of ``.ci/run`` in a clean clone, where every bench at every corner shares the eight cores, the same runs took 728 s on average and 790 s at most. That CI run took 46 min 17 s in all, 45 min 47 s of it in ``signoff run``, which is over the 30-minute aim. The longest benches were ``wakeup`` (1720 s at tt) and ``convert`` (1158 s at tt). Open: CI time.
    * - 11
      - PD enters only through two flops clocked by CLK. If a microcontroller stops the clock together with PD, the synchronized PD never rises and the Vcm OTA and divider keep drawing about 35 uA.
