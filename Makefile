@@ -4,7 +4,7 @@ CORNER ?= tt
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all cosim convert sim signoff test clean
+.PHONY: all cosim convert sim signoff test clean rules layout layout-png
 
 all: cosim
 
@@ -30,6 +30,17 @@ signoff: $(COSIM)
 
 test:
 	python3 -m pytest -q tests
+
+# our own measurement of LU.b and the wide-metal spacing rules on the drawn CDAC
+rules:
+	python3 layout/rule_check.py build/layout/cdac.gds
+
+# drawn CDAC, build/layout/cdac.gds, from the kit's PCells (a few seconds, so always redrawn)
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cdac.py
+
+layout-png: layout
+	python3 layout/plot.py build/layout/cdac.gds doc/cdac_layout.png
 
 clean:
 	rm -rf build

@@ -24,11 +24,11 @@ vpd pd_src 0 0
 * The step limit of 100 ps keeps the run near a minute a conversion; edges still get their own steps.
 .tran 100p {t0+5*tconv+10n}
 
-* codes, read as DRDY falls, against the ideal transfer code = floor((vd*1024/vref + 1023)/2)
-.meas tran code0 find v(code) when v(drdy)={vdd/2} fall=2
-.meas tran code1 find v(code) when v(drdy)={vdd/2} fall=3
-.meas tran code2 find v(code) when v(drdy)={vdd/2} fall=4
-.meas tran code3 find v(code) when v(drdy)={vdd/2} fall=5
+* codes, read as DRDY falls (the warm-up frame raises none), against the ideal transfer code = floor((vd*1024/vref + 1023)/2)
+.meas tran code0 find v(code) when v(drdy)={vdd/2} fall=1
+.meas tran code1 find v(code) when v(drdy)={vdd/2} fall=2
+.meas tran code2 find v(code) when v(drdy)={vdd/2} fall=3
+.meas tran code3 find v(code) when v(drdy)={vdd/2} fall=4
 .meas tran err0 param='abs(code0+0.5-(vd0*1024/vref+1023)/2)'
 .meas tran err1 param='abs(code1+0.5-(vd1*1024/vref+1023)/2)'
 .meas tran err2 param='abs(code2+0.5-(vd2*1024/vref+1023)/2)'

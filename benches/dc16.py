@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = 16
 SPAN = 0.97  # of full scale, so the end points sit inside the range at every corner
-MEASURES = ("code", "first_code", "lsbp_min", "lsbp_max", "lsbn_min", "lsbn_max", "top_min", "topn_min")
+MEASURES = ("code", "lsbp_min", "lsbp_max", "lsbn_min", "lsbn_max", "top_min", "topn_min")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
@@ -52,6 +52,13 @@ def endpoint_error(volts, codes, vref):
     return max(abs(c - (centres[0] + gain * (x - ideal[0]))) for x, c in zip(ideal, centres))
 
 
+def raw_error(volts, codes, vref):
+    """Worst distance in LSB of a code centre from the ideal transfer, before any fit."""
+    if len(volts) != len(codes) or not volts:
+        raise ValueError("need one code for every input")
+    return max(abs(c + 0.5 - (v * 1024 / vref + 1023) / 2) for v, c in zip(volts, codes))
+
+
 def expand(path):
     """A deck's text with the project's own includes written out, since ngspice knows no $ROOT."""
     lines = []
@@ -89,6 +96,7 @@ def main():
         print(f"point{index:02d}_vd = {vd:.6f}")
         print(f"point{index:02d}_code = {result['code']:.0f}")
     print(f"error_lsb = {endpoint_error(volts, codes, vref):.4f}")
+    print(f"raw_error_lsb = {raw_error(volts, codes, vref):.4f}")
     for name, pick in (("lsbp_min", min), ("lsbp_max", max), ("lsbn_min", min), ("lsbn_max", max),
                        ("top_min", min), ("topn_min", min)):
         print(f"{name} = {pick(result[name] for result in results):.4f}")

@@ -12,9 +12,8 @@ vpd pd_src 0 0
 
 .tran 100p {t0+2*tconv+10n}
 
-* the second conversion is the one judged
-.meas tran first_code find v(code) when v(drdy)={vdd/2} fall=1
-.meas tran code find v(code) when v(drdy)={vdd/2} fall=2
+* the first conversion is a warm-up without DRDY, so the one DRDY is the second conversion
+.meas tran code find v(code) when v(drdy)={vdd/2} fall=1
 .meas tran lsbp_min min v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
 .meas tran lsbp_max max v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
 .meas tran lsbn_min min v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}

@@ -60,13 +60,15 @@ rb10 b10_src b10 200
 xr10 vdda 0 a10 trkr b10 b10 b10 b10 b10 b10 bootstrap
 
 .control
-save v(ts) v(vdda) v(vinp) v(vinn) v(topp) v(topn)
+save v(ts) v(trk) v(vdda) v(vinp) v(vinn) v(topp) v(topn)
 + v(p9) v(p8) v(p7) v(p6) v(p5) v(ps) v(n9) v(n8) v(n7) v(n6) v(n5) v(ns)
-+ v(xbsp.gate) v(xbsn.gate)
++ v(xbsp.gate) v(xbsp.top) v(xbsp.bottom) v(xbsp.trkb) v(xbsp.release) v(xbsp.cascode) v(xbsp.transfer)
++ v(xbsn.gate) v(xbsn.top) v(xbsn.bottom) v(xbsn.trkb) v(xbsn.release) v(xbsn.cascode) v(xbsn.transfer)
 + v(a0) v(b0) v(a5) v(b5) v(a10) v(b10)
+set wr_vecnames
+set wr_singlescale
 set lsb = 1.953e-3
 set worst_error = 0
-set worst_stress = 0
 
 * input sweep, each point from the opposite code
 foreach vin 0 0.25 0.5 0.75 1.0
@@ -91,19 +93,11 @@ foreach vin 0 0.25 0.5 0.75 1.0
   end
   echo "input $vin V: sampled error $&point_error LSB"
 
-  * gate to source and gate to drain of every finger
-  foreach node vinp p9 p8 p7 p6 p5 ps
-    let stress = vecmax(abs(v(xbsp.gate) - v($node)))
-    if stress > $worst_stress
-      set worst_stress = "$&stress"
-    end
-  end
-  foreach node vinn n9 n8 n7 n6 n5 ns
-    let stress = vecmax(abs(v(xbsn.gate) - v($node)))
-    if stress > $worst_stress
-      set worst_stress = "$&stress"
-    end
-  end
+  * every terminal of both bootstraps, for benches/stress.py
+  wrdata stress_$vin.txt v(vdda) v(trk) v(vinp) v(vinn)
+  + v(p9) v(p8) v(p7) v(p6) v(p5) v(ps) v(n9) v(n8) v(n7) v(n6) v(n5) v(ns)
+  + v(xbsp.gate) v(xbsp.top) v(xbsp.bottom) v(xbsp.trkb) v(xbsp.release) v(xbsp.cascode) v(xbsp.transfer)
+  + v(xbsn.gate) v(xbsn.top) v(xbsn.bottom) v(xbsn.trkb) v(xbsn.release) v(xbsn.cascode) v(xbsn.transfer)
 end
 
 * on-resistance from the last run, late in the track phase
@@ -115,6 +109,5 @@ meas tran ron_05 find r_05 at=70n
 meas tran ron_10 find r_10 at=70n
 
 echo "settle_error_lsb = $worst_error"
-echo "max_stress_v = $worst_stress"
 .endc
 .end

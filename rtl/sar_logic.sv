@@ -3,6 +3,7 @@
 // edge at the start of cycle 4, then one bit a cycle with the comparator strobed on the
 // rising edge and its decision taken on the falling edge. DOUT and DRDY load at cycle 15.
 // Power-down and reset force the idle state at once and leave it through two flops.
+// The first frame after idle is a warm-up: it converts, but raises no DRDY and leaves DOUT alone.
 
 module sar_logic (
     input  logic       clk,
@@ -59,22 +60,28 @@ module sar_logic (
     // cycle counter, parked at 15 while idle
     logic [3:0] cycle;
     logic       frame;
+    logic       warm;
 
     always_ff @(posedge clk or posedge idle) begin
         if (idle) begin
             cycle  <= DoneCycle;
             sample <= 1'b0;
             drdy   <= 1'b0;
+            warm   <= 1'b0;
         end else begin
             cycle  <= cycle + 4'd1;
             sample <= (cycle == DoneCycle) || (cycle < LastTrack);
-            drdy   <= (cycle == LastBit) && frame;
+            drdy   <= (cycle == LastBit) && frame && warm;
+            if (cycle == LastBit && frame) warm <= 1'b1;
         end
     end
 
+    // warm-up frame
+    // Leaving idle, every plate jumps from VSS to the input and pushes charge into vcm, which the
+    // OTA needs most of a frame to remove. That frame's code is known to be wrong at ss_cold.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) dout <= 10'd0;
-        else if (cycle == LastBit && frame) dout <= dac;
+        else if (cycle == LastBit && frame && warm) dout <= dac;
     end
 
     // bit trials on the falling edge

@@ -30,6 +30,14 @@ xa top bot cdac_units8
 xb top bot cdac_units8
 .ends cdac_units16
 
+* bridge, one unit plus the LSB node's parasitic over 31 (Cb = Cu + Cp/31)
+* Extracted, the LSB node carries 57 fF to fixed nodes, so Cb needs 1.8 fF over a unit. Coupling
+* between the two top nodes' wiring gives 0.5 fF and 0.09 um more length the rest, which keeps the
+* LSB sub-array within 0.03 LSB of 31 at every corner.
+.subckt cdac_bridge top bot
+xc1 top bot cap_cmim w=10u l=10.09u
+.ends cdac_bridge
+
 * split-gate driver on VREF, sized for a 16-unit plate and scaled by weight
 * pg low pulls the plate to VREF, ng high pulls it to VSS, pg high with ng low floats it
 .subckt cdac_drive16 vref vss pg ng plate
@@ -111,7 +119,7 @@ xcl top lift cdac_units5
 xdl vref vss glift lift cdac_lift
 
 * bridge, top plate on the LSB node to keep that node's parasitic low
-xcb lsb top cdac_units1
+xcb lsb top cdac_bridge
 
 * LSB sub-array, held at VSS while tracking
 xc4 lsb l4 cdac_units16
@@ -128,12 +136,8 @@ xd0 vref vss g0 l0 cdac_inv1
 * top-plate switches to vcm
 * MSB: 400 ohm at ss_cold with the gate at 1.08 V and the source at 0.3 V, no wider to keep leakage at ff_hot down
 mtop top ts vcm vss sg13_lv_nmos w=9u l=0.13u ng=6 as=1.4p ad=1.1p ps=13.2u pd=10.1u
-* LSB: about 7 time constants of reset per frame at ss_cold, small drain to keep the node under 7.5 fF
+* LSB: about 7 time constants of reset per frame at ss_cold, small drain to add little to the LSB node
 mtopl lsb ts vcm vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
-
-* estimated wiring of the top nodes
-cwire_top top vss 12f
-cwire_lsb lsb vss 3f
 .ends cdac_side
 
 .subckt cdac vref vss vcm ts topp topn

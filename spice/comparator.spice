@@ -21,6 +21,16 @@ xclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * tail and input pair
 xinput vdda clkb inp inn dp dn comparator_input
 
+* kickback cancellation
+* As the strobe turns the tail on, the pair lifts both tops by about 15 mV. The two arrays' bottom
+* plates sit on PMOS drivers on one side and NMOS drivers on the other, so part of that common-mode
+* kick arrives as a code-dependent differential one just as the pair decides, which showed up as a
+* 0.3 % gain loss. A copy of clkb falls on the same edge and pulls each top down through 24 fF.
+xkickp kick clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkickn kick clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkickcp inp kick cap_cmim w=4u l=4u
+xkickcn inn kick cap_cmim w=4u l=4u
+
 * cross-coupled pmos
 xlpp latp latn dn vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlpn latn latp dp vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -55,6 +55,32 @@ def test_worst_is_picked_in_both_orders():
     assert dc16.endpoint_error(volts, first, 1.0) > 4.0
 
 
+def test_raw_error_of_an_ideal_quantizer_is_half_an_lsb_at_most():
+    volts = dc16.inputs(1.0)
+    assert dc16.raw_error(volts, ideal_codes(volts), 1.0) <= 0.5
+
+
+def test_raw_error_keeps_gain_and_its_sign_does_not_matter():
+    volts = dc16.inputs(1.0)
+    ideal = ideal_codes(volts)
+    shrunk = [round(511.5 + 0.99 * (c - 511.5)) for c in ideal]
+    grown = [round(511.5 + 1.01 * (c - 511.5)) for c in ideal]
+    # a 1 % gain error is about 5 LSB at the ends, which the endpoint fit removes
+    assert 4.0 < dc16.raw_error(volts, shrunk, 1.0) < 6.0
+    assert 4.0 < dc16.raw_error(volts, grown, 1.0) < 6.0
+    assert dc16.endpoint_error(volts, shrunk, 1.0) < 1.5
+
+
+def test_raw_error_sees_an_offset():
+    volts = dc16.inputs(1.0)
+    assert dc16.raw_error(volts, [c + 3 for c in ideal_codes(volts)], 1.0) == pytest.approx(3.0, abs=0.5)
+
+
+def test_raw_error_refuses_missing_codes():
+    with pytest.raises(ValueError):
+        dc16.raw_error([0.1, 0.2], [1], 1.0)
+
+
 def test_falling_codes_are_refused():
     volts = dc16.inputs(1.0)
     with pytest.raises(ValueError):
@@ -69,7 +95,6 @@ def test_mismatched_lengths_are_refused():
 def test_measures_read_from_a_log():
     values = dc16.read_measures((CASES / "dc16_point.log").read_text())
     assert values["code"] == 562
-    assert values["first_code"] == 561
     assert values["lsbp_max"] == pytest.approx(0.8312)
 
 
