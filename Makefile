@@ -4,7 +4,8 @@ CORNER ?= tt
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all cosim convert sim signoff test clean rules layout layout-png
+.PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch \
+	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives
 
 all: cosim
 
@@ -41,6 +42,29 @@ layout:
 
 layout-png: layout
 	python3 layout/plot.py build/layout/cdac.gds doc/cdac_layout.png
+
+# each block's shortest bench and one conversion at the crossings of the specification's ranges;
+# make -k -j4 crossings runs the four side by side, and each leaves its table in build/crossings/NAME/spec
+CROSS_BENCHES := comparator sampling vcm_loop noise first_trial convert
+CROSS := signoff sim benches/crossings.toml $(CROSS_BENCHES) -j 2
+
+crossings: cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives
+
+cross-ss-highvdd: $(COSIM) layout
+	$(CROSS) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_highvdd 2>&1 | tee build/crossings_ss_highvdd.log
+
+cross-ff-lowvdd: $(COSIM) layout
+	$(CROSS) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_lowvdd 2>&1 | tee build/crossings_ff_lowvdd.log
+
+cross-ss-fastpassives: $(COSIM) layout
+	$(CROSS) --corner ss_fastpassives --out build/crossings/ss_fastpassives 2>&1 | tee build/crossings_ss_fastpassives.log
+
+cross-ff-slowpassives: $(COSIM) layout
+	$(CROSS) --corner ff_slowpassives --out build/crossings/ff_slowpassives 2>&1 | tee build/crossings_ff_slowpassives.log
+
+# dc16 over three mismatch draws at tt
+dc16-mismatch: $(COSIM) layout
+	signoff sim benches/mismatch.toml dc16 --corner tt --samples 3 --seed 1 --out build/dc16_mismatch 2>&1 | tee build/dc16_mismatch.log
 
 clean:
 	rm -rf build

@@ -94,7 +94,7 @@ foreach vin 0 0.25 0.5 0.75 1.0
   echo "input $vin V: sampled error $&point_error LSB"
 
   * every terminal of both bootstraps, for benches/stress.py
-  wrdata stress_$vin.txt v(vdda) v(trk) v(vinp) v(vinn)
+  wrdata stress_$vin v(vdda) v(trk) v(vinp) v(vinn)
   + v(p9) v(p8) v(p7) v(p6) v(p5) v(ps) v(n9) v(n8) v(n7) v(n6) v(n5) v(ns)
   + v(xbsp.gate) v(xbsp.top) v(xbsp.bottom) v(xbsp.trkb) v(xbsp.release) v(xbsp.cascode) v(xbsp.transfer)
   + v(xbsn.gate) v(xbsn.top) v(xbsn.bottom) v(xbsn.trkb) v(xbsn.release) v(xbsn.cascode) v(xbsn.transfer)

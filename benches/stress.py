@@ -8,7 +8,6 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b"))
 
 # An inverted channel takes the gate's field off the bulk. Above this gate drive we take the
@@ -84,6 +83,8 @@ def node_wave(columns, node, instance, ports, connections):
 
 def worst(first, second):
     """Largest magnitude of the difference of two waveforms (None is ground)."""
+    if first is None and second is None:
+        return 0.0
     zero = [0.0] * len(first or second)
     return max(abs(a - b) for a, b in zip(first or zero, second or zero))
 
@@ -141,11 +142,11 @@ def summary(table):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    files = sorted(glob.glob(str(folder / "stress_*.txt")))
+    files = sorted(glob.glob(str(folder / "stress_*")))
     if not files:
-        raise ValueError(f"no stress_*.txt waveforms in {folder}")
-    table = stress(files, (ROOT / "spice" / "bootstrap.spice").read_text(),
-                   (ROOT / "benches" / "sampling.sp").read_text())
+        raise ValueError(f"no stress_* waveforms in {folder}")
+    # the deck and the cells as simulated, includes written out
+    table = stress(files, (folder / "cells.spice").read_text(), (folder / "run.sp").read_text())
     print("worst voltage across each terminal pair, V")
     print("instance device kind  gs    gd    gb    ds    db    sb    oxide")
     for (instance, name), entry in sorted(table.items()):

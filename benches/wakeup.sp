@@ -50,7 +50,8 @@ foreach phase 1 -1
     foreach k 3 2 1
       meas tran t_k when v(drdy)=$&half rise=$k td=$&start
       meas tran c_k find v(code) when v(drdy)=$&half fall=$k td=$&start
-      let miss = abs(c_k - reference) > 1
+      * gt, because a bare > would redirect the command's output to a file
+      let miss = abs(c_k - reference) gt 1
       if miss
         let ok = 0
         let bad = $flagged_bad + 1

@@ -91,8 +91,9 @@ First conversion after reset wrong at ss_cold
    inputs and push about 5 pC into vcm. The 5T OTA can sink only its 30 uA tail, so vcm was still at 0.43 V
    at the sampling instant, and the comparator then decided the low bits at a common mode near 0.6 V, where
    the PMOS pair is too weak at ss_cold. In steady state the P and N plates move in opposite directions and
-   the charge into vcm nearly cancels. The first conversion after reset or power-down is a warm-up, as the
-   wake-up sequence already allows, and the benches judge conversions from the second one on.
+   the charge into vcm nearly cancels. The first frame after reset or power-down is now a warm-up in the
+   logic: it converts, but raises no DRDY and leaves DOUT alone, so no code known to be wrong is flagged.
+   The benches read every code at the falling edge of DRDY.
 
 Comparator noise over its budget
    The first noise estimate gave 0.45 mV rms at the comparator input at tt and 0.54 mV referred to the ADC
@@ -107,12 +108,28 @@ Metastable operating point for comparator noise
    figure was meaningless. The tail and input pair are now their own subcircuit, and the noise bench holds
    its drains where they sit halfway through integration.
 
-Endpoint codes moved by the wider comparator pair (cause not found yet)
-   With the 24 um pair the +-0.95 FS points of ``convert`` came out one code toward mid-scale at tt
-   (996 and 26 instead of 997 and 25), and the 16-point endpoint-fit error of ``dc16`` went from 0.49 to
-   1.0 LSB at tt and 1.09 LSB at ss_cold. Both rows are still met. A 16 um pair gives the same codes. Three
-   causes were ruled out by a run each at tt: an extra 60 fF of linear capacitance on each top node with the
-   8 um pair (997 and 25), reltol 1e-4 in place of 1e-3 with the 24 um pair (996 and 26), and memory in the
-   comparator itself (on floating 5.8 pF nodes it decided +-0.1 mV correctly after +-50 mV, and twenty
-   decisions at 0.2 V moved the held difference by 0.05 uV each). The shift is a gain loss near 0.3 % with
-   one 1-code outlier at -0.80 V, and it stays under investigation.
+Gain loss from the comparator's kickback
+   With the 24 um pair the converter lost about 0.3 % of gain: dc16 at tt was exact near mid-scale and
+   drifted to +1.1 LSB at -0.97 V and -1.6 LSB at +0.97 V, and the +-0.95 FS points of ``convert`` came out
+   one code toward mid-scale (996 and 26 instead of 997 and 25). Charge on the floating tops was conserved
+   over the conversion, so the array itself was not at fault.
+
+   The cause is the strobe's common-mode kick. As the tail turns on, the input pair lifts both tops by
+   9 to 21 mV within 150 ps. The tops see that charge through the bottom plates' drivers, and near full
+   scale the MSB plates of one array sit on VREF through PMOS drivers while the other array's sit on VSS
+   through NMOS drivers. The two impedances differ, so part of the common-mode kick arrives as a
+   differential one (1.2 to 2.8 mV at the comparator) whose sign follows the code, just as the pair
+   decides. The ``kickback`` bench shows it directly: with both arrays on VSS the differential kick is
+   below 0.02 uV, and with the arrays at codes 1023 and 0 it was +-2.76 mV at tt, 1.22 mV at ss_cold and
+   1.80 mV at ff_hot (``signoff sim`` of the bench with the earlier comparator).
+
+   The comparator now cancels most of the kick at its source. An inverter copies clkb, and a 4 x 4 um
+   cap_cmim from it to each input pulls the tops down on the same edge that lifts them. The code-dependent
+   kick fell to -0.30 mV at tt, -0.50 mV at ss_cold and +0.28 mV at ff_hot, and the common-mode kick to
+   -2.7 to +4.4 mV. dc16 on the schematic then gave a raw error (before the endpoint fit) of at most
+   0.94 LSB at tt, 0.72 LSB at ss_cold and 0.62 LSB at ff_hot, so every point is within one code of the
+   ideal transfer, and
+   ``convert`` returned 998 and 24 at +-0.95 FS (997.9 and 25.1 ideal). The residue is printed by the
+   ``kickback`` bench as kick_code_mv for the model, and the row kickback_code holds it within 1 mV.
+   Balancing the PMOS and NMOS drivers was the other lever. It was not taken, because their ratio moves
+   with process, supply and temperature (the sign of the error flipped at ff, 85 C and 1.08 V).

@@ -88,3 +88,8 @@ def test_no_bootstrap_instance_fails(tmp_path):
     path = write(tmp_path / "stress_1.txt", [(0, 1.2, 0, 1.0, 0.5, 0.0)])
     with pytest.raises(ValueError):
         stress.stress([path], NETLIST, "xother a b c other\n")
+
+
+def test_two_grounded_terminals_are_zero():
+    assert stress.worst(None, None) == 0.0
+    assert stress.worst([0.5, -0.7], None) == pytest.approx(0.7)
