@@ -21,6 +21,14 @@ xclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * tail and input pair
 xinput vdda clkb inp inn dp dn comparator_input
 
+* integration capacitance
+* At ff_hot the drains reach the latch's threshold so soon that the pair gives the latch only about
+* twice its own offset in gain, and the latch's mismatch set 6.7 mV of offset sigma. 37 fF on each
+* drain stretches the integration, which brings it to about 3.3 mV and costs 1 ns of decision time
+* at ss_cold (2.5 ns).
+xintp dp vss cap_cmim w=5u l=5u
+xintn dn vss cap_cmim w=5u l=5u
+
 * kickback cancellation
 * As the strobe turns the tail on, the pair lifts both tops by about 15 mV. The two arrays' bottom
 * plates sit on PMOS drivers on one side and NMOS drivers on the other, so part of that common-mode
