@@ -4,7 +4,7 @@ CORNER ?= tt
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch \
+.PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch cdac-mismatch \
 	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives
 
 all: cosim
@@ -65,6 +65,10 @@ cross-ff-slowpassives: $(COSIM) layout
 # dc16 over three mismatch draws at tt
 dc16-mismatch: $(COSIM) layout
 	signoff sim benches/mismatch.toml dc16 --corner tt --samples 3 --seed 1 --out build/dc16_mismatch 2>&1 | tee build/dc16_mismatch.log
+
+# the drawn array's bit weights over 30 mismatch draws at tt
+cdac-mismatch: layout
+	signoff sim benches/mismatch.toml cdac_weights --corner tt --samples 30 --seed 1 -j 4 --out build/cdac_mismatch 2>&1 | tee build/cdac_mismatch.log
 
 clean:
 	rm -rf build

@@ -10,7 +10,8 @@ block's shortest bench and one whole conversion were run once at each of them, o
 The supply crossings take a locked corner with ``--at vdd=...``. The passive crossings need corners of
 their own, which live in ``benches/crossings.toml`` so that CI does not run them. Every whole-ADC and
 array bench here simulates the extracted CDAC, and the other blocks are schematics. Each run leaves its
-table in ``build/crossings/NAME/spec/table.md``.
+table in ``build/crossings/NAME/spec/table.md``. The figures below are from the comparator with its
+integration capacitors, the design as committed with this record.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +22,10 @@ table in ``build/crossings/NAME/spec/table.md``.
      - ss MOS, fast passives, 1.08 V, -40 C
      - ff MOS, slow passives, 1.32 V, 85 C
    * - comparator decision (0.8 mV), ns
-     - 0.86
-     - 0.98
-     - 1.53
-     - 0.73
+     - 1.13
+     - 1.25
+     - 2.34
+     - 0.88
    * - comparator sign errors, of 11 cases
      - 0
      - 0
@@ -45,6 +46,11 @@ table in ``build/crossings/NAME/spec/table.md``.
      - 1.21
      - 1.39
      - 1.45
+   * - bootstrap oxide, gate to channel while on, V
+     - 1.55
+     - 1.22
+     - 1.32
+     - 1.48
    * - bootstrap gate to bulk and junctions, V
      - 2.24
      - 2.00
@@ -56,10 +62,10 @@ table in ``build/crossings/NAME/spec/table.md``.
      - 79.4
      - 79.2
    * - input-referred noise, mV rms
-     - 0.26
-     - 0.36
-     - 0.26
-     - 0.34
+     - 0.20
+     - 0.28
+     - 0.19
+     - 0.28
    * - first-trial charge lost, LSB
      - 0.0001
      - 0.012

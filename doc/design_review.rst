@@ -63,10 +63,50 @@ Findings
    * - 10
      - The CI estimate counted only ``dc16`` and ran its inputs one after another.
      - moderate
-     - A two-conversion whole-ADC run at tt took 107 s on average and 136 s at most when ``dc16`` ran alone with eight runs side by side (228 s for all 16). In the CI run of ``.ci/run`` in a clean clone, where every bench at every corner shares the eight cores, the same runs took 514 s on average and 560 s at most. That CI run took 28 min 19 s in all, 27 min 44 s of it in ``signoff run``, inside the 30-minute aim. The longest benches were ``wakeup`` (1065 s at tt) and ``convert`` (770 s at tt). An earlier CI run that shared the cores with other simulations took 46 min 17 s. Closed.
-     - A two-conversion whole-ADC run at tt took 107 s on average and 136 s at most when ``dc16`` ran alone with eight runs side by side (228 s for all 16). In the CI run of ``.ci/run`` in a clean clone, where every bench at every corner shares the eight cores, the same runs took 728 s on average and 790 s at most. That CI run took 46 min 17 s in all, 45 min 47 s of it in ``signoff run``, which is over the 30-minute aim. The longest benches were ``wakeup`` (1720 s at tt) and ``convert`` (1158 s at tt). Open: CI time.
+     - ``dc16`` runs its 16 inputs side by side, planted circuit faults aim at block rows, and the two-conversion run is timed.
+     - CI_ROW10
    * - 11
      - PD enters only through two flops clocked by CLK. If a microcontroller stops the clock together with PD, the synchronized PD never rises and the Vcm OTA and divider keep drawing about 35 uA.
      - moderate
      - PD sets both synchronizer flops asynchronously, and idle forces its state without a clock, so only the release is synchronized.
      - ``powerdown`` stops CLK at the moment PD rises and measures the current at ff_hot. 0.131 uA against 1 uA. Closed.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and benches, and each finding below was checked with a run of the project's own benches. Figures now come from the extracted CDAC wherever a bench includes the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - 12
+     - The converter lost 0.33 % of gain once the comparator pair grew to 24 um. Within 150 ps of each strobe the tops jumped about 12 mV in common mode and about 2 mV differentially, with a sign that followed the MSB plates, and the last trials went wrong by one code near both ends.
+     - serious
+     - The cause is the pair's common-mode kick, which the unequal impedance of PMOS and NMOS bottom-plate drivers turns into a code-dependent differential kick. The comparator now cancels the kick with a copy of clkb and 4 x 4 um capacitors on its inputs (see the design failures).
+     - ``kickback`` holds the two arrays at codes 1023 and 0 and reads the differential kick 150 ps after the strobe. Before the fix it was 2.76, 1.22 and 1.80 mV at tt, ss_cold and ff_hot, and with both arrays on VSS it was zero, which confirms the mechanism. CI_ROW12
+   * - 13
+     - The first conversion after reset at ss_cold read 939 for 997, and DRDY flagged it. Short power-downs passed the wake-up row partly because entering power-down pulls vcm about 0.2 V down, which the first tracking pushes back.
+     - serious
+     - The first frame after idle (reset or power-down) is a warm-up that raises no DRDY and leaves DOUT unchanged. The wake-up bench now starts from a long power-down with vcm, the tops and the LSB nodes discharged, and releases it just after and just before a clock edge, then releases a 0.3 us power-down at the other phase.
+     - ``wakeup`` at every corner prints the time from release to the first DRDY from which every code is within 1 LSB of steady state, and counts the flagged codes that are not (row wakeup_flagged_codes, at most 0). CI_ROW13
+   * - 14
+     - The bootstrap stress print covered only gate-to-source and gate-to-drain of the switch fingers.
+     - moderate
+     - ``sampling`` now writes every terminal of both bootstraps, and ``benches/stress.py`` prints the worst voltage across all six terminal pairs of every device. The SG13G2 Process Specification (sections 2.1 and 2.2) rates the thin-oxide MOS at VGS of 1.65 V at 125 C and gives a drain-to-source breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS), and junction breakdown to the well of 12 V. Gate to bulk is not rated on its own. While a device conducts, its oxide sees the gate-to-channel voltage, which lies between the gate-to-source and gate-to-drain figures, so the script also prints that oxide voltage.
+     - CI_ROW14
+   * - 15
+     - The dc16 figure includes quantization, so a perfect quantizer scores 0.47 to 0.96 LSB on it.
+     - moderate
+     - The row's measure stays. ``dc16`` also prints raw_error_lsb, the worst distance of a code from the ideal transfer before any fit, so that gain and offset errors show.
+     - CI_ROW15
+   * - 16
+     - The comparator's outp drove a logic buffer and a wire load while outn drove nothing.
+     - minor
+     - No change. The offset bench switched an equal buffer and wire onto outn within each mismatch sample, and the mean offset moved by -0.006 mV at tt (0.044 mV at worst over 10 samples) and by nothing at ff_hot.
+     - ``offset`` with both loadings in one run per sample, 10 samples at tt and ff_hot. The imbalance costs nothing.

@@ -133,3 +133,28 @@ Gain loss from the comparator's kickback
    ``kickback`` bench as kick_code_mv for the model, and the row kickback_code holds it within 1 mV.
    Balancing the PMOS and NMOS drivers was the other lever. It was not taken, because their ratio moves
    with process, supply and temperature (the sign of the error flipped at ff, 85 C and 1.08 V).
+
+Comparator offset at ff_hot (not met)
+   The offset bench (``benches/offset.sp``, a bisection within each mismatch sample) gave a 3-sigma offset
+   of 20 mV at ff_hot over 10 samples, against the plan's budget of 3 mV sigma (9 mV at 3 sigma). It met
+   the budget at tt (8.9 mV) and ss_cold (3.6 mV). Turning mismatch off for all but one group of devices
+   at a time (``mm_ok=0`` on the others, 10 samples each) gave a sigma of 5.7 mV from the cross-coupled
+   latch, 1.9 mV from the input pair, 1.1 mV from the output inverters and SR latch, 0.7 mV from the reset
+   devices and nothing from the tail and clock buffers. At ff_hot the drains reach the latch's threshold
+   so early that the pair gives only about twice the latch's own mismatch in gain. Three attempts were
+   made, each run with ``signoff sim signoff/adc.toml offset --corner ff_hot --samples 10 --seed 1`` on a
+   copy of the comparator:
+
+   1. A larger latch, NMOS 3/0.6 um and PMOS 4/0.5 um (from 1/0.3 and 2/0.3 um), and a variant with
+      2/0.5 and 4/0.4 um: 6.0 and 5.4 mV sigma. The larger latch loads the drains and takes back the gain
+      its area should win.
+   2. Larger output inverters (2/0.5 and 1/0.5 um), larger reset devices (1/0.3 um), and both together
+      on top of the first attempt: 5.2, 5.2 and 4.9 mV sigma.
+   3. Integration capacitance on the pair's drains, cap_cmim of 4, 5 and 6 um square: 3.7, 3.3 and
+      2.9 mV sigma, with the decision at ss_cold taking 2.16, 2.52 and 2.96 ns against the 3 ns limit.
+
+   The design keeps the 5 um capacitors, which leaves the row at about 11 mV at ff_hot and meets it at
+   tt (4.5 mV) and ss_cold (3.3 mV), and it also lowered the noise at ff_hot from 0.36 to 0.29 mV. The
+   offset is a plain input offset of the converter (about 7 LSB at 3 sigma) and none of the
+   specification's rows limits it, so the row stays open in ``signoff/pending`` with its figure. A
+   further step would be a preamplifier or offset trim, which changes the comparator's architecture.
