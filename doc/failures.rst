@@ -153,8 +153,9 @@ Comparator offset at ff_hot (not met)
    3. Integration capacitance on the pair's drains, cap_cmim of 4, 5 and 6 um square: 3.7, 3.3 and
       2.9 mV sigma, with the decision at ss_cold taking 2.16, 2.52 and 2.96 ns against the 3 ns limit.
 
-   The design keeps the 5 um capacitors, which leaves the row at about 11 mV at ff_hot and meets it at
-   tt (4.5 mV) and ss_cold (3.3 mV), and it also lowered the noise at ff_hot from 0.36 to 0.29 mV. The
-   offset is a plain input offset of the converter (about 7 LSB at 3 sigma) and none of the
-   specification's rows limits it, so the row stays open in ``signoff/pending`` with its figure. A
+   The design keeps the 5 um capacitors. Over the samples that CI draws, the offset sigma is 1.4 mV at tt,
+   1.0 mV at ss_cold and 2.9 mV at ff_hot, so the row is met at tt (-4.5 mV) and ss_cold (3.3 mV) and
+   missed at ff_hot (-10.0 mV against 9 mV). The capacitors also lowered the noise at ff_hot from 0.36
+   to 0.29 mV. The offset is a plain input offset of the converter (about 6 LSB at 3 sigma) and none of
+   the specification's rows limits it, so the row stays open in ``signoff/pending`` with its figure. A
    further step would be a preamplifier or offset trim, which changes the comparator's architecture.
