@@ -16,17 +16,18 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-cosim: $(COSIM)
+cosim: $(COSIM) layout
 
 # whole ADC converting DC points, one corner
-convert: $(COSIM)
+convert: $(COSIM) layout
 	signoff sim signoff/adc.toml convert --corner $(CORNER)
 
 # any bench at one corner: make sim BENCH=comparator CORNER=ss_cold
-sim: $(COSIM)
+sim: $(COSIM) layout
 	signoff sim signoff/adc.toml $(BENCH) --corner $(CORNER)
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
+	signoff run signoff/cdac.toml
 	signoff run signoff/adc.toml
 
 test:

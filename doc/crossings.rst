@@ -91,10 +91,10 @@ The ideal codes are 997, 25, 671 and 490. Every block works at every crossing an
 specification sets is met there, so no crossing needed a mend or a row of its own.
 
 Two figures are worth a note. At ss, -40 C and 1.32 V the converter gains about 0.3 %, so the +0.95 FS
-point reads 1000. That is the residue of the comparator's kick cancellation, whose charge scales with
-VDDA while the pair's kick does not. The ``kickback`` bench gives -1.02 mV of code-dependent kick there
-(``signoff sim signoff/adc.toml kickback --corner ss_cold --at vdd=1.32``), against -0.58 mV at ss_cold
-and 0.03 mV at ff_hot. It is a gain error, which the endpoint fit of ``dc_error`` removes and the
+point reads 1000. We take it to be the residue of the comparator's kick cancellation, whose charge scales with
+VDDA while the pair's kick does not. The ``kickback`` bench gives -0.74 mV of code-dependent kick there
+(``signoff sim signoff/adc.toml kickback --corner ss_cold --at vdd=1.32``), against -0.55 mV at ss_cold
+and 0.09 mV at ff_hot in CI. It is a gain error, which the endpoint fit of ``dc_error`` removes and the
 untrimmed ``conversion`` row allows. The gate-to-bulk figure of 2.24 V is the boosted gate over the
 grounded bulk of the switch fingers while they conduct, when the oxide sees the gate-to-channel voltage
 instead (1.55 V at most). The design review gives the ratings that each pair is held to.

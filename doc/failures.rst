@@ -128,7 +128,7 @@ Gain loss from the comparator's kickback
    kick fell to -0.30 mV at tt, -0.50 mV at ss_cold and +0.28 mV at ff_hot, and the common-mode kick to
    -2.7 to +4.4 mV. dc16 on the schematic then gave a raw error (before the endpoint fit) of at most
    0.94 LSB at tt, 0.72 LSB at ss_cold and 0.62 LSB at ff_hot, so every point is within one code of the
-   ideal transfer, and
+   ideal transfer. On the extracted CDAC in CI the raw error is 0.72, 0.72 and 0.51 LSB, and
    ``convert`` returned 998 and 24 at +-0.95 FS (997.9 and 25.1 ideal). The residue is printed by the
    ``kickback`` bench as kick_code_mv for the model, and the row kickback_code holds it within 1 mV.
    Balancing the PMOS and NMOS drivers was the other lever. It was not taken, because their ratio moves

@@ -58,7 +58,7 @@ The unit sigma is close to the 0.10 % that the plan took from the kit, and it is
 for DNL. The LSB sub-array's weight is read against the one-unit bit 5, whose own mismatch (0.1 %, or
 0.03 LSB on a weight of 31) dominates that spread, so the locked bridge_parasitic row is judged without
 samples. The project's row unit_mismatch in ``signoff/cdac.toml`` repeats the unit sigma with 8 samples
-at each corner in CI, which gave 0.075 % at tt in the CI run.
+at each corner in CI, which gave 0.075 % at every corner in the clean-clone CI run of commit 81dd6d8.
 
 dc16 over three draws
 ---------------------

@@ -1,13 +1,10 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from deck_runner import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "cdac_weights.sp"
-LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 UNIT = 100e-15
 
 # ideal arrays, every plate straight on its top, in units
@@ -65,19 +62,8 @@ def expected():
 
 
 def run(tmp_path, known, bench_text=None):
-    assert shutil.which("ngspice"), "ngspice is needed for the CDAC-weight tests"
     lines = (bench_text or BENCH.read_text()).splitlines(keepends=True)
-    deck = tmp_path / "known.sp"
-    deck.write_text(lines[0] + known + "".join(lines[1:]))
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return run_deck(tmp_path, lines[0] + known + "".join(lines[1:]))
 
 
 @pytest.fixture(scope="module")

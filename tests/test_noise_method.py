@@ -1,16 +1,13 @@
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from deck_runner import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "noise.sp"
 CIRCUIT = ROOT / "tests" / "cases" / "noise_known.sp"
 KT = 1.380649e-23 * 300.15
-LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def bench_arithmetic():
@@ -22,24 +19,8 @@ def bench_arithmetic():
 
 
 def run(tmp_path, preamble, arithmetic):
-    assert shutil.which("ngspice"), "ngspice is needed for the noise-method tests"
-    deck = tmp_path / "known.sp"
-    deck.write_text(
-        CIRCUIT.read_text()
-        + ".temp 27\n.control\n"
-        + preamble
-        + arithmetic
-        + ".endc\n.end\n"
-    )
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    text = CIRCUIT.read_text() + ".temp 27\n.control\n" + preamble + arithmetic + ".endc\n.end\n"
+    return run_deck(tmp_path, text, timeout=120)[1]
 
 
 def preamble(window_ps):

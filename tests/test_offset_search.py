@@ -1,13 +1,10 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from deck_runner import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
-LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # An ideal comparator that decides while the clock is high, with a known input offset, and
 # plain stand-ins for the kit cells that the bench loads it with.
@@ -30,19 +27,8 @@ rx x vss 1meg
 
 
 def run(tmp_path, shift, known=KNOWN):
-    assert shutil.which("ngspice"), "ngspice is needed for the offset-search tests"
     lines = BENCH.read_text().splitlines(keepends=True)
-    deck = tmp_path / "known.sp"
-    deck.write_text(lines[0] + known.format(shift=shift) + "".join(lines[1:]))
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return run_deck(tmp_path, lines[0] + known.format(shift=shift) + "".join(lines[1:]))
 
 
 @pytest.mark.parametrize("shift_mv", [3.71, -11.33])
