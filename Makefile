@@ -5,7 +5,8 @@ COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
 .PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch cdac-mismatch \
-	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives
+	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives characterise \
+	datasheet model logic flow
 
 all: cosim
 
@@ -70,6 +71,49 @@ dc16-mismatch: $(COSIM) layout
 # the drawn array's bit weights over 30 mismatch draws at tt
 cdac-mismatch: layout
 	signoff sim benches/mismatch.toml cdac_weights --corner tt --samples 30 --seed 1 -j 4 --out build/cdac_mismatch 2>&1 | tee build/cdac_mismatch.log
+
+# power-down and wake-up at every corner, and the power-down current over temperature at ff;
+# make -j3 characterise keeps three ngspice runs alive and writes doc/characterisation.csv and doc/wakeup.png
+CHARACTERISE := signoff sim benches/characterise.toml -j 1
+CHARACTERISE_RUNS := $(foreach length,long short,$(foreach corner,tt ss_cold ff_hot,\
+	$(foreach release,after before mid,wake-$(length)-$(corner)-$(release)))) \
+	$(addprefix powerdown-,m40 0 27 55 85)
+
+# release from the clock's rising edge, and each power-down with its clock
+WAKE_RELEASE_after := 0.5n
+WAKE_RELEASE_before := -0.5n
+WAKE_RELEASE_mid := 7.8125n
+WAKE_LENGTH_short := pdlen=0.3u --at clock_stop=0
+WAKE_LENGTH_long := pdlen=10u --at clock_stop=1
+
+characterise: $(CHARACTERISE_RUNS:%=build/characterise/%.log)
+	python3 benches/characterise.py --table doc/characterisation.csv --plot doc/wakeup.png $(CHARACTERISE_RUNS:%=build/characterise/%)
+
+# A run that fails or misses a limit goes on, so that the table step names every missing figure.
+build/characterise/wake-%.log: $(COSIM) layout
+	@mkdir -p build/characterise
+	-$(CHARACTERISE) wakeup_sweep --corner $(word 2,$(subst -, ,$*)) --at $(WAKE_LENGTH_$(word 1,$(subst -, ,$*))) \
+		--at phase=$(WAKE_RELEASE_$(word 3,$(subst -, ,$*))) --out build/characterise/wake-$* > $@ 2>&1
+
+build/characterise/powerdown-%.log: $(COSIM) layout
+	@mkdir -p build/characterise
+	-$(CHARACTERISE) powerdown --corner ff_hot --at temp=$(subst m,-,$*) --out build/characterise/powerdown-$* > $@ 2>&1
+
+# one model run at one corner, the logic testbench, and the logic through OpenROAD
+model: layout
+	signoff sim signoff/adc.toml model --corner $(CORNER) --samples 1
+
+logic:
+	signoff sim signoff/adc.toml logic
+
+flow:
+	signoff sim signoff/adc.toml logic_flow
+
+# the datasheet's tables and plots from the last whole sign-off (make signoff, or .ci/run)
+RUN_NOTE ?= the last sign-off run
+datasheet:
+	python3 doc/characteristics.py "$(RUN_NOTE)"
+	python3 doc/plots.py build/signoff/adc doc
 
 clean:
 	rm -rf build

@@ -93,7 +93,8 @@ cw_ns ns 0 5f
 .control
 save v(topp) v(topn)
 let tstop = start + 23*slot
-tran 20p $&tstop
+* A 100 ps step bound reads the same weights as 20 ps, within 1e-4 LSB, in a quarter of the time.
+tran 100p $&tstop
 
 * step of each top node, up and back
 * Half the difference of the rising and the falling step cancels a slow drift of the floating top.
@@ -167,11 +168,25 @@ let dnl_msb_lsb = w9 - (w8 + w7 + w6 + w5 + w4 + w3 + w2 + w1 + w0 + 1)
 let unit_error_p_pct = 100*(15*stepp[0]/(16*(stepp[1] + stepp[2] + stepp[3] + stepp[4])) - 1)/0.3594
 let unit_error_n_pct = 100*(15*stepn[0]/(16*(stepn[1] + stepn[2] + stepn[3] + stepn[4])) - 1)/0.3594
 
+* MSB-side bit steps of each side, from which the model pools its unit sigma
+let step_p9_mv = 1e3*stepp[0]
+let step_p8_mv = 1e3*stepp[1]
+let step_p7_mv = 1e3*stepp[2]
+let step_p6_mv = 1e3*stepp[3]
+let step_p5_mv = 1e3*stepp[4]
+let step_n9_mv = 1e3*stepn[0]
+let step_n8_mv = 1e3*stepn[1]
+let step_n7_mv = 1e3*stepn[2]
+let step_n6_mv = 1e3*stepn[3]
+let step_n5_mv = 1e3*stepn[4]
+
 let unit_step_p_mv = 1e3*stepp[4]
 let unit_step_n_mv = 1e3*stepn[4]
 print w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
 print lsb_weight_error_lsb lsb_array_weight_lsb dnl_msb_lsb
 print unit_error_p_pct unit_error_n_pct unit_step_p_mv unit_step_n_mv
+print step_p9_mv step_p8_mv step_p7_mv step_p6_mv step_p5_mv
+print step_n9_mv step_n8_mv step_n7_mv step_n6_mv step_n5_mv
 .endc
 
 .end

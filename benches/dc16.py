@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
-"""dc16: sixteen separate two-conversion runs of the whole ADC, run side by side."""
+"""dc16: sixteen separate two-conversion runs of the whole ADC side by side, and the model at the same inputs."""
 
-import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blocks  # noqa: E402
+from blocks import ROOT, expand, sar_model  # noqa: E402
+
 POINTS = 16
 SPAN = 0.97  # of full scale, so the end points sit inside the range at every corner
 MEASURES = ("code", "lsbp_min", "lsbp_max", "lsbn_min", "lsbn_max", "top_min", "topn_min")
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
 def inputs(vref, points=POINTS, span=SPAN):
@@ -23,21 +26,8 @@ def inputs(vref, points=POINTS, span=SPAN):
 
 
 def read_measures(text, names=MEASURES):
-    """The named .meas results of an ngspice log; a missing, failed or garbled one is an error."""
-    found = {}
-    for name, value in VALUE.findall(text):
-        found.setdefault(name.lower(), value)
-    values = {}
-    for name in names:
-        if name not in found:
-            raise ValueError(f"measure {name} missing from the log")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise ValueError(f"measure {name} is not a number: {found[name]!r}") from None
-        if not math.isfinite(values[name]):
-            raise ValueError(f"measure {name} is not finite")
-    return values
+    """The named .meas results of a point's log; a missing, failed or garbled one is an error."""
+    return blocks.read_measures(text, names)
 
 
 def endpoint_error(volts, codes, vref):
@@ -59,13 +49,16 @@ def raw_error(volts, codes, vref):
     return max(abs(c + 0.5 - (v * 1024 / vref + 1023) / 2) for v, c in zip(volts, codes))
 
 
-def expand(path):
-    """A deck's text with the project's own includes written out, since ngspice knows no $ROOT."""
-    lines = []
-    for line in path.read_text().split("\n"):
-        match = re.match(r"\.include\s+\$ROOT/(\S+)", line)
-        lines += expand(ROOT / match[1]).split("\n") if match else [line.replace("$ROOT", str(ROOT))]
-    return "\n".join(lines)
+def model_codes(volts, adc, vref):
+    """The model's codes at DC inputs, without noise, since the transistor runs have none."""
+    return sar_model.convert(sar_model.input_position(volts, vref), adc)
+
+
+def code_difference(codes, reference):
+    """Largest difference in codes, either way."""
+    if len(codes) != len(reference) or not len(codes):
+        raise ValueError("need one model code for every transistor code")
+    return int(np.max(np.abs(np.asarray(codes) - np.asarray(reference))))
 
 
 def run_point(index, vd, folder, header, netlist):
@@ -88,13 +81,21 @@ def main():
     jobs = int(os.environ.get("DC16_JOBS") or len(os.sched_getaffinity(0)))
     volts = inputs(vref)
 
-    with ThreadPoolExecutor(max(1, min(jobs, POINTS))) as pool:
-        results = list(pool.map(lambda item: run_point(*item, folder, header, netlist), enumerate(volts)))
+    # the model's block runs go alongside the sixteen points
+    with ThreadPoolExecutor(1) as side:
+        figures = side.submit(blocks.run_blocks, folder, header, netlist, jobs=2)
+        with ThreadPoolExecutor(max(1, min(jobs, POINTS))) as pool:
+            results = list(pool.map(lambda item: run_point(*item, folder, header, netlist), enumerate(volts)))
+        figures = figures.result()
 
     codes = [result["code"] for result in results]
+    adc, _ = blocks.converter(figures, vref, noise=False)
+    modelled = model_codes(volts, adc, vref)
     for index, (vd, result) in enumerate(zip(volts, results)):
         print(f"point{index:02d}_vd = {vd:.6f}")
         print(f"point{index:02d}_code = {result['code']:.0f}")
+        print(f"point{index:02d}_model_code = {modelled[index]}")
+    print(f"model_code_difference = {code_difference(modelled, codes)}")
     print(f"error_lsb = {endpoint_error(volts, codes, vref):.4f}")
     print(f"raw_error_lsb = {raw_error(volts, codes, vref):.4f}")
     for name, pick in (("lsbp_min", min), ("lsbp_max", max), ("lsbn_min", min), ("lsbn_max", max),

@@ -159,3 +159,15 @@ Comparator offset at ff_hot (not met)
    to 0.29 mV. The offset is a plain input offset of the converter (about 6 LSB at 3 sigma) and none of
    the specification's rows limits it, so the row stays open in ``signoff/pending`` with its figure. A
    further step would be a preamplifier or offset trim, which changes the comparator's architecture.
+
+On-resistance deck stalling at ss_cold
+   The first ``ron`` deck read the switch resistance with ``.meas ... find par('...')``. At tt it ran in
+   3 s, at ss_cold in six minutes, with every sample of the model waiting on it. Reading the node
+   voltages with plain ``find`` measures and forming the resistance in a ``param`` measure gives the same
+   figures in under 4 s at every corner.
+
+Reset synchronizer left redundant
+   Once reset also set the power-down synchronizer (so that ``sleep`` is never unknown in reset), the
+   separate reset synchronizer released on the same edges and no longer changed ``idle``. A mutant that
+   dropped it passed the logic testbench unchanged. It was removed, and ``idle`` and ``sleep`` now come
+   from the one synchronizer.

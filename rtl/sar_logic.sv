@@ -2,7 +2,7 @@
 // A 4-bit counter runs one frame every 16 clocks: four cycles of tracking, the sampling
 // edge at the start of cycle 4, then one bit a cycle with the comparator strobed on the
 // rising edge and its decision taken on the falling edge. DOUT and DRDY load at cycle 15.
-// Power-down and reset force the idle state at once and leave it through two flops.
+// Power-down and reset force the idle state, and sleep, at once and leave it through two flops.
 // The first frame after idle is a warm-up: it converts, but raises no DRDY and leaves DOUT alone.
 
 module sar_logic (
@@ -29,10 +29,13 @@ module sar_logic (
     // power-down synchronizer
     // PD sets both flops without a clock, so power-down takes effect even when the
     // clock is stopped together with PD; only the release waits for two edges.
-    logic pd_meta, pd_sync;
+    // Reset sets them too, so the macro sleeps in reset and leaves it like a power-down.
+    logic pd_meta, pd_sync, pd_set;
 
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    assign pd_set = pd | ~rst_n;
+
+    always_ff @(posedge clk or posedge pd_set) begin
+        if (pd_set) begin
             pd_meta <= 1'b1;
             pd_sync <= 1'b1;
         end else begin
@@ -41,20 +44,7 @@ module sar_logic (
         end
     end
 
-    // reset synchronizer
-    logic rst_meta, rst_sync;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rst_meta <= 1'b0;
-            rst_sync <= 1'b0;
-        end else begin
-            rst_meta <= 1'b1;
-            rst_sync <= rst_meta;
-        end
-    end
-
-    assign idle  = pd_sync | ~rst_sync;
+    assign idle  = pd_sync;
     assign sleep = pd_sync;
 
     // cycle counter, parked at 15 while idle
