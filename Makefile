@@ -90,13 +90,14 @@ characterise: $(CHARACTERISE_RUNS:%=build/characterise/%.log)
 	python3 benches/characterise.py --table doc/characterisation.csv --plot doc/wakeup.png $(CHARACTERISE_RUNS:%=build/characterise/%)
 
 # A run that fails or misses a limit goes on, so that the table step names every missing figure.
+# Each run's folder is removed first, so that a run that never starts leaves no old figures behind.
 build/characterise/wake-%.log: $(COSIM) layout
-	@mkdir -p build/characterise
+	@rm -rf build/characterise/wake-$* && mkdir -p build/characterise
 	-$(CHARACTERISE) wakeup_sweep --corner $(word 2,$(subst -, ,$*)) --at $(WAKE_LENGTH_$(word 1,$(subst -, ,$*))) \
 		--at phase=$(WAKE_RELEASE_$(word 3,$(subst -, ,$*))) --out build/characterise/wake-$* > $@ 2>&1
 
 build/characterise/powerdown-%.log: $(COSIM) layout
-	@mkdir -p build/characterise
+	@rm -rf build/characterise/powerdown-$* && mkdir -p build/characterise
 	-$(CHARACTERISE) powerdown --corner ff_hot --at temp=$(subst m,-,$*) --out build/characterise/powerdown-$* > $@ 2>&1
 
 # one model run at one corner, the logic testbench, and the logic through OpenROAD

@@ -18,6 +18,7 @@ TONE = 1.98e6
 POINTS = 1 << 16
 LEVEL_DBFS = -0.5
 RAMP_HITS = 64
+RAMP_OVERDRIVE = 32
 
 
 def sine_record(adc, ron, vref, rng, points=POINTS):
@@ -29,9 +30,12 @@ def sine_record(adc, ron, vref, rng, points=POINTS):
     return sar_model.convert(sar_model.input_position(held, vref), adc, rng), signal_bin
 
 
-def ramp_record(adc, rng, hits=RAMP_HITS):
-    """Codes of a slow ramp from a little below code 0 to a little above code 1023."""
-    positions = np.linspace(-2.0, sar_model.CODES + 2.0, hits * (sar_model.CODES + 4))
+def ramp_record(adc, rng, hits=RAMP_HITS, overdrive=RAMP_OVERDRIVE):
+    """Codes of a slow ramp that overdrives both ends of the range by 32 LSB.
+
+    The overdrive must exceed the comparator's offset, which reaches 3.5 LSB in a 3-sigma draw at
+    ff_hot, or the end code goes missing through the test and not the converter."""
+    positions = np.linspace(-overdrive, sar_model.CODES + overdrive, hits * (sar_model.CODES + 2 * overdrive))
     return sar_model.convert(positions / adc.input_gain, adc, rng)
 
 

@@ -110,3 +110,23 @@ The first circuit was read as netlists and benches, and each finding below was c
      - minor
      - No change. The offset bench switched an equal buffer and wire onto outn within each mismatch sample, and the mean offset moved by -0.006 mV at tt (0.044 mV at worst over 10 samples) and by nothing at ff_hot.
      - ``offset`` with both loadings in one run per sample, 10 samples at tt and ff_hot. The imbalance costs nothing.
+
+Review of the logic
+-------------------
+
+The logic was read against its reset test before the flow took it. The finding and its run are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - 17
+     - The power-down synchronizer was set by PD alone and had no reset, so after RST_N with PD low ``sleep`` stayed unknown until two clock edges had passed, and with the clock stopped it stayed unknown for good.
+     - moderate
+     - RST_N low sets the synchronizer as PD does, so the macro sleeps in reset and leaves it like a power-down. The separate reset synchronizer then released on the same edges and was removed.
+     - ``logic`` runs the Icarus reset test: 84 cases of clock held at 0, 1, x or z, running, or stopped, with RST_N asserted at several phases and PD low, high or unknown, and every output read 2, 22 and 222 ns later. Before the fix 48 output bits were unknown; after it none (row logic_reset). The self-checking testbench (row logic_bench) found no failure in 141 697 checks. Closed.

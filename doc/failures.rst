@@ -171,3 +171,9 @@ Reset synchronizer left redundant
    separate reset synchronizer released on the same edges and no longer changed ``idle``. A mutant that
    dropped it passed the logic testbench unchanged. It was removed, and ``idle`` and ``sleep`` now come
    from the one synchronizer.
+
+End code missing from the model's ramp
+   The model's ramp first ran 2 LSB past each end of the range. In one ff_hot draw the comparator offset
+   was 3.5 LSB, so code 1023 never appeared and the draw counted one missing code that belonged to the
+   test, not the converter. The ramp now overdrives both ends by 32 LSB, and a test holds an offset of
+   3.5 LSB either way to no missing code.

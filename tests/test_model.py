@@ -98,6 +98,15 @@ def test_zero_width_code_is_missing():
     assert counts[501] == 0
 
 
+@pytest.mark.parametrize("offset", [-3.5, 3.5])
+def test_ramp_reaches_both_end_codes_past_an_offset(offset):
+    rng = np.random.default_rng(6)
+    counts = model.code_histogram(model_bench.ramp_record(model.Converter(offset_lsb=offset), rng, hits=4))
+    assert model.missing_codes(counts) == 0
+    narrow = model_bench.ramp_record(model.Converter(offset_lsb=offset), rng, hits=4, overdrive=2)
+    assert model.missing_codes(model.code_histogram(narrow)) == 1
+
+
 def test_histogram_rejects_codes_out_of_range():
     with pytest.raises(ValueError):
         model.code_histogram(np.array([0, 1024]))
