@@ -181,6 +181,12 @@ every corner.
 
 .. include:: characterisation.rst
 
+.. image:: wakeup.png
+
+Wake-up does not depend on how long the macro slept, because vcm collapses within 0.3 us of PD and
+every release is in effect a start from discharge. It is set by the logic's latency (two synchronizer
+edges, the warm-up frame and one frame), so a release just before a rising edge is one clock faster.
+
 Plots
 -----
 

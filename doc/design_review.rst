@@ -24,7 +24,7 @@ Findings
      - At the first trial the MSB top node reaches 0.8 - VinP (-0.2 V at full scale), and at ff_hot the off top switch leaks several LSB.
      - serious
      - A five-unit lift group goes from VSS to VREF after sampling and holds both tops above ground. The lift has its own driver, faster than any bit driver, after a first cut let the top dip to -0.2 V while the first trial landed (see the design failures).
-     - ``first_trial`` at ff_hot, VinP = 1.0 V, prints the charge lost on each top node: 0.012 LSB at worst (``signoff sim signoff/adc.toml first_trial --corner ff_hot``, and the same at the ff crossings). The lowest top in the whole-ADC ``convert`` run was 0.030 V. Closed.
+     - ``first_trial`` at ff_hot, VinP = 1.0 V, prints the charge lost on each top node: 0.012 LSB at worst (``signoff sim signoff/adc.toml first_trial --corner ff_hot``, and the same at the ff crossings). The lowest top in the whole-ADC ``convert`` run was 0.030 V. At 0.012 LSB the leakage line is left out of the model, which the datasheet says. The model's codes agree with the transistors' within 1 code at the 16 ``dc16`` inputs (±0.97 FS at the ends) at every corner, ff_hot included (row model_agreement, in the clean-clone CI run of commit c942876). Closed.
    * - 3
      - Power-down entered right after a +FS conversion pulls every plate low while the tops float, so the P tops go to -0.69 V and drag vcm below ground.
      - moderate
@@ -64,7 +64,7 @@ Findings
      - The CI estimate counted only ``dc16`` and ran its inputs one after another.
      - moderate
      - ``dc16`` runs its 16 inputs side by side, planted circuit faults aim at block rows, and the two-conversion run is timed.
-     - In the clean-clone CI run of commit 81dd6d8, where every bench at every corner shares the eight cores, a two-conversion ``dc16`` run on the extracted CDAC took 306 s on average and 354 s at most. The longest benches were ``wakeup`` (about 800 s at tt) and ``convert`` (462 s at tt). The whole run took 21 min 23 s and 132 CPU-minutes (user and system), inside the 30-minute aim and the 200 CPU-minute ceiling. Closed.
+     - In the clean-clone CI run of commit 81dd6d8, where every bench at every corner shares the eight cores, a two-conversion ``dc16`` run on the extracted CDAC took 306 s on average and 354 s at most, and the longest benches were ``wakeup`` (about 800 s at tt) and ``convert`` (462 s at tt). With the model's 30 draws, the logic bench and flow and four planted faults added, the clean-clone CI run of commit c942876 took 23 min 45 s and 146.5 CPU-minutes (user and system), inside the 30-minute aim and the 200 CPU-minute ceiling. A model draw costs about 30 s of CPU, after the ``cdac_weights`` step bound went from 20 to 100 ps with the same weights. Closed.
    * - 11
      - PD enters only through two flops clocked by CLK. If a microcontroller stops the clock together with PD, the synchronized PD never rises and the Vcm OTA and divider keep drawing about 35 uA.
      - moderate

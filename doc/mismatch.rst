@@ -54,11 +54,14 @@ top-node steps. Over 30 draws at tt (``make cdac-mismatch``):
    * - LSB sub-array weight error
      - 0.009 to 0.100 LSB, sigma 0.027 LSB
 
-The unit sigma is close to the 0.10 % that the plan took from the kit, and it is what the model takes
-for DNL. The LSB sub-array's weight is read against the one-unit bit 5, whose own mismatch (0.1 %, or
+The unit sigma is close to the 0.10 % that the plan took from the kit. The model makes its own estimate
+in every draw from the five MSB-side bit steps of each side (four degrees of freedom a side), and the DNL
+row takes the mean over its 10 draws. In the clean-clone CI run of commit c942876 that pooled estimate was
+0.108 % at each corner, which gives a peak DNL at 3 sigma of 0.445, 0.446 and 0.452 LSB at tt, ss_cold and
+ff_hot. The LSB sub-array's weight is read against the one-unit bit 5, whose own mismatch (0.1 %, or
 0.03 LSB on a weight of 31) dominates that spread, so the locked bridge_parasitic row is judged without
 samples. The project's row unit_mismatch in ``signoff/cdac.toml`` repeats the unit sigma with 8 samples
-at each corner in CI, which gave 0.075 % at every corner in the clean-clone CI run of commit 81dd6d8.
+at each corner in CI, which gave 0.075 % at every corner in the clean-clone CI runs of commits 81dd6d8 and c942876.
 
 dc16 over three draws
 ---------------------
