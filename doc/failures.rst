@@ -160,6 +160,14 @@ Comparator offset at ff_hot (not met)
    the specification's rows limits it, so the row stays open in ``signoff/pending`` with its figure. A
    further step would be a preamplifier or offset trim, which changes the comparator's architecture.
 
+   Once every part of the specification was built, a larger latch was tried again on top of the 5 um
+   integration capacitors, with the samples that CI draws
+   (``signoff sim ... offset --corner ff_hot`` and ``comparator --corner ss_cold`` on copies):
+   NMOS 2/0.3 um with PMOS 4/0.3 um gave -10.2 mV at 3 sigma (2.55 ns at ss_cold), NMOS 2/0.3 um alone
+   -9.3 mV (2.55 ns), and NMOS 1.5/0.4 um with PMOS 3/0.4 um -13.7 mV (2.75 ns). With the integration
+   capacitors in place the input pair's own 1.9 mV and the latch share the offset, so no latch size
+   reaches 9 mV, and the design is unchanged.
+
 On-resistance deck stalling at ss_cold
    The first ``ron`` deck read the switch resistance with ``.meas ... find par('...')``. At tt it ran in
    3 s, at ss_cold in six minutes, with every sample of the model waiting on it. Reading the node
