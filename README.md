@@ -28,7 +28,7 @@ The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with
 | dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.49 | 0.64 | 0.64 | extracted CDAC, `dc16` |
 | model_agreement (codes at the 16 inputs) | at most 1 code | 1 | 1 | 1 | model and extracted CDAC, `dc16` |
 | conversion (worst code error of four DC points) | at most 4 LSB | 0.6 | 0.6 | 0.4 | extracted CDAC, `convert` |
-| input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.24 | 0.18 | 0.29 | schematic, `noise` |
+| input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.24 | 0.18 | 0.29 | extracted CDAC, `noise` |
 | sampling_settling | at most 0.5 LSB | 0.005 | 0.011 | 0.007 | extracted CDAC, `sampling` |
 | comparator_decision (0.5 LSB) | at most 3 ns | 1.23 | 2.52 | 0.84 | schematic, `comparator` |
 | vcm_phase_margin | at least 60 deg | 79.3 | 79.1 | 79.5 | schematic, `vcm_loop` |
