@@ -55,17 +55,18 @@ def expand(path):
     return "\n".join(lines)
 
 
-def run_deck(name, folder, header, netlist, params=""):
-    """Runs benches/NAME.sp behind signoff's header and netlist; the log stays in folder."""
+def run_deck(name, folder, header, netlist, params="", stem=None):
+    """Runs benches/NAME.sp behind signoff's header and netlist as folder/STEM.sp; the log stays beside it."""
+    stem = stem or name
     body = expand(ROOT / "benches" / f"{name}.sp")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} for the model\n.include {header}\n.include {netlist}\n{params}"
+    deck = folder / f"{stem}.sp"
+    deck.write_text(f"* {stem}, from benches/{name}.sp\n.include {header}\n.include {netlist}\n{params}"
                     + body.split("\n", 1)[1])
     done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder)
     log = deck.with_suffix(".log")
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {log}")
+        raise RuntimeError(f"ngspice failed on {stem} (exit {done.returncode}); see {log}")
     return done.stdout
 
 

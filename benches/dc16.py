@@ -2,7 +2,6 @@
 """dc16: sixteen separate two-conversion runs of the whole ADC side by side, and the model at the same inputs."""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
-from blocks import ROOT, expand, sar_model  # noqa: E402
+from blocks import sar_model  # noqa: E402
 
 POINTS = 16
 SPAN = 0.97  # of full scale, so the end points sit inside the range at every corner
@@ -62,16 +61,8 @@ def code_difference(codes, reference):
 
 
 def run_point(index, vd, folder, header, netlist):
-    deck = folder / f"point{index:02d}.sp"
-    log = deck.with_suffix(".log")
-    body = expand(ROOT / "benches" / "dc16_run.sp")
-    deck.write_text(f"* dc16 point {index}\n.include {header}\n.include {netlist}\n.param vd={vd:.6f}\n"
-                    + body.split("\n", 1)[1])
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on point {index} (exit {done.returncode}); see {log}")
-    return read_measures(done.stdout)
+    log = blocks.run_deck("dc16_run", folder, header, netlist, params=f".param vd={vd:.6f}\n", stem=f"point{index:02d}")
+    return read_measures(log)
 
 
 def main():

@@ -227,6 +227,16 @@ module logic_tb;
         while (held_down || since_release - 2 < 16 || (since_release - 2) % 16 != cycle) tick();
     endtask
 
+    // the rising edge that starts cycle `cycle`, and with `low` on to its falling edge
+    task automatic stop_in(input int cycle, input int low);
+        to_cycle(cycle);
+        half(1'b1);
+        if (low) begin
+            rest();
+            half(1'b0);
+        end
+    endtask
+
     task automatic set_pd(input logic level);
         pd = level;
         update_hold();
@@ -295,12 +305,7 @@ module logic_tb;
         for (int cycle = 0; cycle < 16; cycle++) begin
             for (int low = 0; low < 2; low++) begin
                 scene = $sformatf("PD in cycle %0d, clock %s", cycle, phase(low));
-                to_cycle(cycle);
-                half(1'b1);
-                if (low) begin
-                    rest();
-                    half(1'b0);
-                end
+                stop_in(cycle, low);
                 set_pd(1'b1);
                 finish();
                 repeat (cycle % 4) tick();
@@ -320,12 +325,7 @@ module logic_tb;
         for (int cycle = 0; cycle < 16; cycle++) begin
             for (int low = 0; low < 2; low++) begin
                 scene = $sformatf("clock stopped %s in cycle %0d", phase(low), cycle);
-                to_cycle(cycle);
-                half(1'b1);
-                if (low) begin
-                    rest();
-                    half(1'b0);
-                end
+                stop_in(cycle, low);
                 #Pause;
                 check_outputs();
                 finish();
@@ -339,12 +339,7 @@ module logic_tb;
                 for (int late = 0; late < 2; late++) begin
                     scene = $sformatf("PD with the clock stopped %s in cycle %0d, released %s", phase(low),
                                       cycle, release_name(late));
-                    to_cycle(cycle);
-                    half(1'b1);
-                    if (low) begin
-                        rest();
-                        half(1'b0);
-                    end
+                    stop_in(cycle, low);
                     #100;
                     set_pd(1'b1);
                     #Pause;
@@ -367,12 +362,7 @@ module logic_tb;
         for (int cycle = 0; cycle < 16; cycle++) begin
             for (int low = 0; low < 2; low++) begin
                 scene = $sformatf("RST_N in cycle %0d, clock %s", cycle, phase(low));
-                to_cycle(cycle);
-                half(1'b1);
-                if (low) begin
-                    rest();
-                    half(1'b0);
-                end
+                stop_in(cycle, low);
                 set_rst_n(1'b0);
                 if (cycle % 2) begin
                     #1 set_rst_n(1'b1);
