@@ -165,7 +165,7 @@ every bottom plate goes to VSS, the bootstraps and the comparator clock stop, an
 divider and OTA are switched off. RST_N low does the same. On release, two clock edges pass the
 synchronizer and a frame starts at the next edge. That first frame is a warm-up. It converts but raises
 no DRDY and leaves DOUT alone, because its code can be wrong while vcm recovers. The second frame raises
-DRDY about 0.53 us after the release.
+DRDY about 0.53 us after the release (wake-up row above, transistors with the extracted CDAC).
 
 ::
 
@@ -208,8 +208,9 @@ The drawn CDAC (``make layout-png``):
 
 .. image:: cdac_layout.png
 
-The spectrum, linearity and DC error plots are made by ``doc/plots.py`` from the run folder of
-``signoff run signoff/adc.toml`` (``make plots``).
+The spectrum, linearity and DC error plots are made by ``doc/plots.py`` (``make datasheet``) from the run
+folder of ``signoff run signoff/adc.toml`` in the clean-clone CI run of commit c942876. The wake-up plot
+is made by ``benches/characterise.py`` in ``make -j3 characterise``.
 
 Area
 ----
@@ -222,10 +223,10 @@ Area
      - Source
    * - CDAC, both arrays with drivers, bridge, lift and dummies
      - 70 199
-     - drawn (``layout/cdac.py``)
+     - drawn (``layout/cdac.py``, ``make layout``)
    * - SAR logic, standard cells
      - 3 302
-     - placed and routed (``flow/``), cell area; the core is 80.6 x 79.4 um
+     - placed and routed (``flow/``, ``logic_flow`` in the clean-clone CI run of commit c942876), cell area; the core is 80.6 x 79.4 um
    * - Reference decap, 20 pF
      - 14 000
      - estimate, eight 41 x 41 um cap_cmim
