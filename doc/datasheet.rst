@@ -209,7 +209,7 @@ The drawn CDAC (``make layout-png``):
 .. image:: cdac_layout.png
 
 The spectrum, linearity and DC error plots are made by ``doc/plots.py`` (``make datasheet``) from the run
-folder of ``signoff run signoff/adc.toml`` in the clean-clone CI run of commit c942876. The wake-up plot
+folder of ``signoff run signoff/adc.toml`` in the clean-clone CI run of commit 93368b7. The wake-up plot
 is made by ``benches/characterise.py`` in ``make -j3 characterise``.
 
 Area
@@ -226,7 +226,7 @@ Area
      - drawn (``layout/cdac.py``, ``make layout``)
    * - SAR logic, standard cells
      - 3 302
-     - placed and routed (``flow/``, ``logic_flow`` in the clean-clone CI run of commit c942876), cell area; the core is 80.6 x 79.4 um
+     - placed and routed (``flow/``, ``logic_flow`` in the clean-clone CI run of commit 93368b7), cell area; the core is 80.6 x 79.4 um
    * - Reference decap, 20 pF
      - 14 000
      - estimate, eight 41 x 41 um cap_cmim

@@ -18,7 +18,7 @@ A split-capacitor CDAC samples the input on the bottom plates of its MSB sub-arr
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with min, typ and max over the corners, the timing, the power-down and wake-up characterisation, area, power and plots. The table below gives the rows that the specification binds. Model rows come from `model/` with its parameters taken from block runs of the same corner and mismatch draw (10 draws a corner). Transistor rows simulate the drawn CDAC as extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Every figure is from `signoff run` on `signoff/cdac.toml` and `signoff/adc.toml` in the clean-clone CI run of commit c942876, which writes the full tables to `build/signoff/NAME/spec/table.md`.
+The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with min, typ and max over the corners, the timing, the power-down and wake-up characterisation, area, power and plots. The table below gives the rows that the specification binds. Model rows come from `model/` with its parameters taken from block runs of the same corner and mismatch draw (10 draws a corner). Transistor rows simulate the drawn CDAC as extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Every figure is from `signoff run` on `signoff/cdac.toml` and `signoff/adc.toml` in the clean-clone CI run of commit 93368b7, which writes the full tables to `build/signoff/NAME/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ SNDR is met with more than 4 dB to spare at every corner, and the stretch figure
 
 Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator, the array and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dc16-mismatch`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`).
 
-That CI run (`.ci/run` in a clean clone with an empty HOME) took 23 min 45 s on 8 cores and 146.5 CPU-minutes of user and system time (8731 s and 58 s), inside the 30-minute aim and the 200 CPU-minute ceiling.
+That CI run (`.ci/run` in a clean clone with an empty HOME) took 21 min 10 s on 8 cores and 129.8 CPU-minutes of user and system time (7738 s and 52 s), inside the 30-minute aim and the 200 CPU-minute ceiling.
 
 ## Use
 
