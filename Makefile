@@ -4,9 +4,9 @@ CORNER ?= tt
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch cdac-mismatch \
+.PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch cdac-mismatch dnl-bound \
 	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives characterise \
-	datasheet model logic flow
+	datasheet model logic flow sine
 
 all: cosim
 
@@ -64,6 +64,24 @@ cross-ss-fastpassives: $(COSIM) layout
 cross-ff-slowpassives: $(COSIM) layout
 	$(CROSS) --corner ff_slowpassives --out build/crossings/ff_slowpassives 2>&1 | tee build/crossings_ff_slowpassives.log
 
+# the transistor sine at every corner and at the crossings, about half an hour of CPU each;
+# make -k -j4 sine runs four side by side, and each leaves its log in build/sine/NAME.log
+SINE := signoff sim benches/crossings.toml sine -j 1
+SINE_RUNS := tt ss_cold ff_hot ss_highvdd ff_lowvdd ss_fastpassives ff_slowpassives
+SINE_AT_tt := --corner tt
+SINE_AT_ss_cold := --corner ss_cold
+SINE_AT_ff_hot := --corner ff_hot
+SINE_AT_ss_highvdd := --corner ss_cold --at vdd=1.32
+SINE_AT_ff_lowvdd := --corner ff_hot --at vdd=1.08
+SINE_AT_ss_fastpassives := --corner ss_fastpassives
+SINE_AT_ff_slowpassives := --corner ff_slowpassives
+
+sine: $(SINE_RUNS:%=build/sine/%.log)
+
+build/sine/%.log: $(COSIM) layout
+	@rm -rf build/sine/$* && mkdir -p build/sine
+	-$(SINE) $(SINE_AT_$*) --out build/sine/$* > $@ 2>&1
+
 # dc16 over three mismatch draws at tt
 dc16-mismatch: $(COSIM) layout
 	signoff sim benches/mismatch.toml dc16 --corner tt --samples 3 --seed 1 --out build/dc16_mismatch 2>&1 | tee build/dc16_mismatch.log
@@ -71,6 +89,14 @@ dc16-mismatch: $(COSIM) layout
 # the drawn array's bit weights over 30 mismatch draws at tt
 cdac-mismatch: layout
 	signoff sim benches/mismatch.toml cdac_weights --corner tt --samples 30 --seed 1 -j 4 --out build/cdac_mismatch 2>&1 | tee build/cdac_mismatch.log
+
+# the pooled unit sigma over 100 draws of the drawn array at tt, its 95 % upper bound and the peak DNL there
+DNL_BOUND_OUT ?= build/dnl_bound
+dnl-bound: layout
+	mkdir -p $(dir $(DNL_BOUND_OUT))
+	set -o pipefail; signoff sim benches/mismatch.toml cdac_weights --corner tt --samples 100 --seed 1 -j 2 \
+		--out $(DNL_BOUND_OUT) 2>&1 | tee $(DNL_BOUND_OUT).log
+	set -o pipefail; python3 benches/dnl_bound.py --draws 100 $(DNL_BOUND_OUT)/spec/cdac_weights | tee $(DNL_BOUND_OUT).txt
 
 # power-down and wake-up at every corner, and the power-down current over temperature at ff;
 # make -j3 characterise keeps three ngspice runs alive and writes doc/characterisation.csv and doc/wakeup.png
@@ -101,8 +127,10 @@ build/characterise/powerdown-%.log: $(COSIM) layout
 	-$(CHARACTERISE) powerdown --corner ff_hot --at temp=$(subst m,-,$*) --out build/characterise/powerdown-$* > $@ 2>&1
 
 # one model run at one corner, the logic testbench, and the logic through OpenROAD
+# signoff takes no single sample, so this runs two draws and the first is the one to read
+MODEL_OUT ?= build/model/$(CORNER)
 model: layout
-	signoff sim signoff/adc.toml model --corner $(CORNER) --samples 1
+	signoff sim signoff/adc.toml model --corner $(CORNER) --samples 2 --out $(MODEL_OUT)
 
 logic:
 	signoff sim signoff/adc.toml logic

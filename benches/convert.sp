@@ -1,20 +1,28 @@
-* convert: whole ADC with its co-simulated logic converting four DC points
+* convert: whole ADC with its co-simulated logic converting DC points, the last three in steady running
 .include $ROOT/benches/adc_fixture.inc
 
-.param vd0=0.95 vd1=-0.95 vd2=0.3127 vd3=-0.0411
+.param vd0=0.95 vd1=-0.95 vd2=0.3127 vd3=-0.0411 vd4=0.95 vd5=-0.95 vd6=0
 .param tclk=15.625n t0=39.0625n tconv=250n
 
 * input, 200 ohm a side, stepped while the previous conversion decides its bits
-* The first conversion after reset is a warm-up at mid-scale: leaving idle, every plate jumps from
-* VSS to the input and lifts vcm by up to 0.2 V, which the OTA takes most of a frame to pull back.
-vinp vinp_src 0 pwl(0 0.5 {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5+vd0/2}
+* The first conversion after reset is a warm-up at mid-scale. The first four points follow it, and
+* the input moves by up to 1.9 V from frame to frame. The last three are read after 1.25 us of running.
+vinp vinp_src 0 pwl(0 0.5
++ {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5+vd0/2}
 + {t0+2*tconv-150n} {0.5+vd0/2} {t0+2*tconv-149n} {0.5+vd1/2}
 + {t0+3*tconv-150n} {0.5+vd1/2} {t0+3*tconv-149n} {0.5+vd2/2}
-+ {t0+4*tconv-150n} {0.5+vd2/2} {t0+4*tconv-149n} {0.5+vd3/2})
-vinn vinn_src 0 pwl(0 0.5 {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5-vd0/2}
++ {t0+4*tconv-150n} {0.5+vd2/2} {t0+4*tconv-149n} {0.5+vd3/2}
++ {t0+5*tconv-150n} {0.5+vd3/2} {t0+5*tconv-149n} {0.5+vd4/2}
++ {t0+6*tconv-150n} {0.5+vd4/2} {t0+6*tconv-149n} {0.5+vd5/2}
++ {t0+7*tconv-150n} {0.5+vd5/2} {t0+7*tconv-149n} {0.5+vd6/2})
+vinn vinn_src 0 pwl(0 0.5
++ {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5-vd0/2}
 + {t0+2*tconv-150n} {0.5-vd0/2} {t0+2*tconv-149n} {0.5-vd1/2}
 + {t0+3*tconv-150n} {0.5-vd1/2} {t0+3*tconv-149n} {0.5-vd2/2}
-+ {t0+4*tconv-150n} {0.5-vd2/2} {t0+4*tconv-149n} {0.5-vd3/2})
++ {t0+4*tconv-150n} {0.5-vd2/2} {t0+4*tconv-149n} {0.5-vd3/2}
++ {t0+5*tconv-150n} {0.5-vd3/2} {t0+5*tconv-149n} {0.5-vd4/2}
++ {t0+6*tconv-150n} {0.5-vd4/2} {t0+6*tconv-149n} {0.5-vd5/2}
++ {t0+7*tconv-150n} {0.5-vd5/2} {t0+7*tconv-149n} {0.5-vd6/2})
 
 * clock, reset released before the second edge, power-down low
 vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
@@ -22,29 +30,39 @@ vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
 * The step limit of 100 ps keeps the run near a minute a conversion; edges still get their own steps.
-.tran 100p {t0+5*tconv+10n}
+.tran 100p {t0+8*tconv+10n}
 
-* codes, read as DRDY falls (the warm-up frame raises none), against the ideal transfer code = floor((vd*1024/vref + 1023)/2)
+* codes, read as DRDY falls (the warm-up frame raises none), against the transfer that the
+* transistors follow, code = floor(p - 0.5) with p = (vd/vref + 1)*512, whose code centres sit at p - 1
 .meas tran code0 find v(code) when v(drdy)={vdd/2} fall=1
 .meas tran code1 find v(code) when v(drdy)={vdd/2} fall=2
 .meas tran code2 find v(code) when v(drdy)={vdd/2} fall=3
 .meas tran code3 find v(code) when v(drdy)={vdd/2} fall=4
+.meas tran code4 find v(code) when v(drdy)={vdd/2} fall=5
+.meas tran code5 find v(code) when v(drdy)={vdd/2} fall=6
+.meas tran code6 find v(code) when v(drdy)={vdd/2} fall=7
 .meas tran err0 param='abs(code0+0.5-(vd0*1024/vref+1023)/2)'
 .meas tran err1 param='abs(code1+0.5-(vd1*1024/vref+1023)/2)'
 .meas tran err2 param='abs(code2+0.5-(vd2*1024/vref+1023)/2)'
 .meas tran err3 param='abs(code3+0.5-(vd3*1024/vref+1023)/2)'
-.meas tran code_error_lsb param='max(max(err0,err1),max(err2,err3))'
+.meas tran err4 param='abs(code4+0.5-(vd4*1024/vref+1023)/2)'
+.meas tran err5 param='abs(code5+0.5-(vd5*1024/vref+1023)/2)'
+.meas tran err6 param='abs(code6+0.5-(vd6*1024/vref+1023)/2)'
+.meas tran code_error_lsb param='max(max(max(max(max(max(err0,err1),err2),err3),err4),err5),err6)'
 
-* top nodes over the four measured conversions, design-review findings 1 and 2
-.meas tran lsbp_min min v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+5*tconv}
-.meas tran lsbp_max max v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+5*tconv}
-.meas tran lsbn_min min v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+5*tconv}
-.meas tran lsbn_max max v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+5*tconv}
-.meas tran topp_min min v(xadc.topp) from={t0+tconv} to={t0+5*tconv}
-.meas tran topn_min min v(xadc.topn) from={t0+tconv} to={t0+5*tconv}
+* the same inputs just after reset and in steady running
+.meas tran steady_shift_lsb param='max(abs(code4-code0),abs(code5-code1))'
+
+* top nodes over the measured conversions, design-review findings 1 and 2
+.meas tran lsbp_min min v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+8*tconv}
+.meas tran lsbp_max max v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+8*tconv}
+.meas tran lsbn_min min v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+8*tconv}
+.meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+8*tconv}
+.meas tran topp_min min v(xadc.xcore.topp) from={t0+tconv} to={t0+8*tconv}
+.meas tran topn_min min v(xadc.xcore.topn) from={t0+tconv} to={t0+8*tconv}
 
 * top switch off to the first driver edge, design-review finding 6
-.meas tran t_open when v(xadc.ts)={vdd/2} fall=1 td={t0+tconv}
-.meas tran t_drive when v(xadc.hold)={vdd/2} rise=1 td={t0+tconv}
+.meas tran t_open when v(xadc.xcore.ts)={vdd/2} fall=1 td={t0+tconv}
+.meas tran t_drive when v(xadc.xcore.hold)={vdd/2} rise=1 td={t0+tconv}
 .meas tran drive_gap_ns param='(t_drive-t_open)*1e9'
 .end

@@ -53,11 +53,29 @@ def model_codes(volts, adc, vref):
     return sar_model.convert(sar_model.input_position(volts, vref), adc)
 
 
-def code_difference(codes, reference):
-    """Largest difference in codes, either way."""
+def differences(codes, reference):
+    """Model codes minus transistor codes, input by input."""
     if len(codes) != len(reference) or not len(codes):
         raise ValueError("need one model code for every transistor code")
-    return int(np.max(np.abs(np.asarray(codes) - np.asarray(reference))))
+    difference = np.asarray(codes, dtype=float) - np.asarray(reference, dtype=float)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("a code is not a finite number")
+    return difference
+
+
+def code_difference(codes, reference):
+    """Largest difference in codes, either way."""
+    return int(np.max(np.abs(differences(codes, reference))))
+
+
+def codes_differing(codes, reference):
+    """How many inputs the model and the transistors convert to different codes."""
+    return int(np.count_nonzero(differences(codes, reference)))
+
+
+def mean_difference(codes, reference):
+    """Mean signed difference, positive where the model's codes sit above the transistors'."""
+    return float(np.mean(differences(codes, reference)))
 
 
 def run_point(index, vd, folder, header, netlist):
@@ -72,12 +90,12 @@ def main():
     jobs = int(os.environ.get("DC16_JOBS") or len(os.sched_getaffinity(0)))
     volts = inputs(vref)
 
-    # the model's block runs go alongside the sixteen points
-    with ThreadPoolExecutor(1) as side:
-        figures = side.submit(blocks.run_blocks, folder, header, netlist, jobs=2)
-        with ThreadPoolExecutor(max(1, min(jobs, POINTS))) as pool:
-            results = list(pool.map(lambda item: run_point(*item, folder, header, netlist), enumerate(volts)))
-        figures = figures.result()
+    # the model's block decks share the pool with the sixteen points, at most DC16_JOBS runs at once
+    with ThreadPoolExecutor(max(1, min(jobs, POINTS))) as pool:
+        logs = {name: pool.submit(blocks.run_deck, name, folder, header, netlist) for name in blocks.BLOCKS}
+        points = [pool.submit(run_point, index, vd, folder, header, netlist) for index, vd in enumerate(volts)]
+        results = [point.result() for point in points]
+        figures = {name: blocks.read_measures(log.result(), blocks.BLOCKS[name]) for name, log in logs.items()}
 
     codes = [result["code"] for result in results]
     adc, _ = blocks.converter(figures, vref, noise=False)
@@ -87,6 +105,8 @@ def main():
         print(f"point{index:02d}_code = {result['code']:.0f}")
         print(f"point{index:02d}_model_code = {modelled[index]}")
     print(f"model_code_difference = {code_difference(modelled, codes)}")
+    print(f"model_codes_differing = {codes_differing(modelled, codes)}")
+    print(f"model_code_mean_difference = {mean_difference(modelled, codes):.4f}")
     print(f"error_lsb = {endpoint_error(volts, codes, vref):.4f}")
     print(f"raw_error_lsb = {raw_error(volts, codes, vref):.4f}")
     for name, pick in (("lsbp_min", min), ("lsbp_max", max), ("lsbn_min", min), ("lsbn_max", max),

@@ -14,10 +14,10 @@ vpd pd_src 0 0
 
 * the first conversion is a warm-up without DRDY, so the one DRDY is the second conversion
 .meas tran code find v(code) when v(drdy)={vdd/2} fall=1
-.meas tran lsbp_min min v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
-.meas tran lsbp_max max v(xadc.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
-.meas tran lsbn_min min v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
-.meas tran lsbn_max max v(xadc.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
-.meas tran top_min min v(xadc.topp) from={t0+tconv} to={t0+2*tconv}
-.meas tran topn_min min v(xadc.topn) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbp_min min v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbp_max max v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbn_min min v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
+.meas tran top_min min v(xadc.xcore.topp) from={t0+tconv} to={t0+2*tconv}
+.meas tran topn_min min v(xadc.xcore.topn) from={t0+tconv} to={t0+2*tconv}
 .end

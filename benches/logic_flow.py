@@ -30,6 +30,8 @@ FORWARDED_CLOCKS = {"strobe"}
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
+GATING_SECTION = re.compile(r"^== gating\n(.*?)(?=^== |\Z)", re.M | re.S)
+GATING_SLACK = re.compile(r"^gating slack (max|min) (\S+)\s*$", re.M)
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", re.M)
 ROUTE_COUNT = re.compile(r"Number of violations = (\S+?)\.?\s*$", re.M)
 CHECK_SETUP = re.compile(r"^Warning: There (?:is|are) \d+ (.+?)\.\n((?:  \S.*\n?)*)", re.M)
@@ -52,6 +54,17 @@ def worst_slack(text, side):
     if len(found) != 1:
         raise ValueError(f"expected one 'worst slack {side}' line, found {len(found)}")
     return number(found[0], f"worst slack {side}")
+
+
+def gating_slack(text, side):
+    """Slack of the strobe gate's data check in ns; side is 'max' (setup) or 'min' (hold)."""
+    section = GATING_SECTION.search(text)
+    if not section:
+        raise ValueError("timing log has no gating section")
+    found = [value for name, value in GATING_SLACK.findall(section.group(1)) if name == side]
+    if len(found) != 1:
+        raise ValueError(f"expected one 'gating slack {side}' line, found {len(found)}")
+    return number(found[0], f"gating slack {side}")
 
 
 def worst_over(corners):
@@ -171,15 +184,21 @@ def main():
 
     # slack, worst over the corners
     setup, hold = {}, {}
+    gating_setup, gating_hold = {}, {}
     electrical = 0
     for corner, liberty, rc_scale in TIMING_CORNERS:
         text = run_timing(results, out, corner, liberty, rc_scale)
         setup[corner] = worst_slack(text, "max")
         hold[corner] = worst_slack(text, "min")
+        gating_setup[corner] = gating_slack(text, "max")
+        gating_hold[corner] = gating_slack(text, "min")
         electrical += electrical_violations(text)
-        print(f"# {corner}: setup {setup[corner]:.4f} ns, hold {hold[corner]:.4f} ns")
+        print(f"# {corner}: setup {setup[corner]:.4f} ns, hold {hold[corner]:.4f} ns, "
+              f"strobe gate setup {gating_setup[corner]:.4f} ns, hold {gating_hold[corner]:.4f} ns")
     setup_corner, setup_slack = worst_over(setup)
     hold_corner, hold_slack = worst_over(hold)
+    gating_setup_corner, gating_setup_slack = worst_over(gating_setup)
+    gating_hold_corner, gating_hold_slack = worst_over(gating_hold)
 
     # routing
     violations = route_violations(read(logs / "5_2_route.log"))
@@ -197,8 +216,11 @@ def main():
     cells = metric(metrics, "finish__design__instance__count__stdcell")
 
     print(f"# worst setup at {setup_corner}, worst hold at {hold_corner}; power at {corner}, 1.2 V, 25 C, vectorless")
+    print(f"# strobe gate: worst setup at {gating_setup_corner}, worst hold at {gating_hold_corner}")
     print(f"setup_slack_ns = {setup_slack:.4f}")
     print(f"hold_slack_ns = {hold_slack:.4f}")
+    print(f"gating_setup_slack_ns = {gating_setup_slack:.4f}")
+    print(f"gating_hold_slack_ns = {gating_hold_slack:.4f}")
     print(f"route_violations = {violations}")
     print(f"electrical_violations = {electrical}")
     print(f"logic_power_uw = {power * 1e6:.2f}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model: block runs at this corner and draw, then the behavioural model's spectrum and histogram."""
 
+import dataclasses
 import json
 import os
 import sys
@@ -39,15 +40,27 @@ def ramp_record(adc, rng, hits=RAMP_HITS, overdrive=RAMP_OVERDRIVE):
     return sar_model.convert(positions / adc.input_gain, adc, rng)
 
 
+def missing_code_count(adc, hits=RAMP_HITS):
+    """Codes that a noiseless ramp through this draw never hits.
+
+    The noise is left out because, near a code that the array skips, it scatters decisions onto
+    that code and a missing code collects hits. A code narrower than one ramp step (1/64 LSB at
+    64 hits a code) counts as missing."""
+    quiet = dataclasses.replace(adc, comparator_noise_lsb=0.0, sampling_noise_lsb=0.0)
+    return sar_model.missing_codes(sar_model.code_histogram(ramp_record(quiet, None, hits)))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    jobs = int(os.environ.get("MODEL_JOBS") or 4)
 
     # A kick linear in the trial code is a gain error, which moves neither SNDR nor DNL, so these
     # runs leave the kickback deck to dc16, where the model's codes are held to the transistors'.
-    figures = blocks.run_blocks(folder, header, netlist, names=("ron", "cdac_weights", "offset", "noise"))
+    figures = blocks.run_blocks(folder, header, netlist, names=("ron", "cdac_weights", "offset", "noise"),
+                                 jobs=jobs)
     adc, attenuation = blocks.converter(figures, vref)
     ron = blocks.ron(figures)
     rng = np.random.default_rng(seed)
@@ -56,8 +69,9 @@ def main():
     codes, signal_bin = sine_record(adc, ron, vref, rng)
     sndr = sar_model.sndr_db(codes, signal_bin)
 
-    # histogram of this draw
+    # histogram of this draw, with noise, and its missing codes without
     counts = sar_model.code_histogram(ramp_record(adc, rng))
+    missing = missing_code_count(adc)
     dnl = sar_model.histogram_dnl(counts)
     inl = sar_model.inl_from_dnl(dnl)
 
@@ -78,7 +92,7 @@ def main():
     print(f"inl_lsb = {np.max(np.abs(inl)):.4f}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"dnl_3sigma_lsb = {dnl_3sigma:.4f}")
-    print(f"missing_codes = {sar_model.missing_codes(counts)}")
+    print(f"missing_codes = {missing}")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,6 @@ vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+0.2n} {vdd})
 .meas tran idda avg i(vdda) from={tpd+2u} to={tpd+2.5u}
 .meas tran iref avg i(vrefs) from={tpd+2u} to={tpd+2.5u}
 .meas tran current_ua param='-(idda+iref)*1e6'
-.meas tran vcm_end find v(xadc.vcm) at={tpd+2.4u}
-.meas tran topp_min min v(xadc.topp) from={tpd} to={tpd+100n}
+.meas tran vcm_end find v(xadc.xcore.vcm) at={tpd+2.4u}
+.meas tran topp_min min v(xadc.xcore.topp) from={tpd} to={tpd+100n}
 .end

@@ -22,7 +22,7 @@
 .csparam tstop={tstop}
 
 * A long power-down leaves vcm, the tops and the LSB nodes discharged, so the run starts there.
-.ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.xcdac.lsbp)=0 v(xadc.xcdac.lsbn)=0
+.ic v(xadc.xcore.vcm)=0 v(xadc.xcore.topp)=0 v(xadc.xcore.topn)=0 v(xadc.xcore.xcdac.lsbp)=0 v(xadc.xcore.xcdac.lsbn)=0
 
 vinp vinp_src 0 {0.5+vd/2}
 vinn vinn_src 0 {0.5-vd/2}
@@ -35,13 +35,13 @@ vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 pwl(0 {vdd} {trel1} {vdd} {trel1+0.2n} 0 {tpd2} 0 {tpd2+0.2n} {vdd} {trel2} {vdd} {trel2+0.2n} 0)
 
 .control
-save v(code) v(drdy) v(vdda) v(xadc.vcm)
+save v(code) v(drdy) v(vdda) v(xadc.xcore.vcm)
 tran 100p $&tstop 0 250p
 let half = v(vdda)[0]/2
 
 * steady code, the seventh after the first release and the last before the power-down
 meas tran reference_code find v(code) at=$&tpd2
-meas tran vcm_release find v(xadc.vcm) at=$&trel2
+meas tran vcm_release find v(xadc.xcore.vcm) at=$&trel2
 let vcm_release_mv = vcm_release*1e3
 echo "vcm_release_mv = $&vcm_release_mv"
 let powerdown_us = (trel2 - tpd2)*1e6

@@ -118,8 +118,10 @@ Operating conditions
      - uA
 
 The benches drive VREF through 10 ohm, CLK through 50 ohm with 200 ps edges, and each input through
-200 ohm. A code is ``floor((VINP - VINN) / VREF * 512 + 512)``, clipped to 0 and 1023, so 1 LSB is
-1.953 mV of differential input.
+200 ohm. A code is ``floor((VINP - VINN) / VREF * 512 + 511.5)``, clipped to 0 and 1023, so 1 LSB is
+1.953 mV of differential input. The half LSB comes from the arrays: each side switches 1023 LSB and the N
+array takes the complement of the code, so mid-scale falls between codes 511 and 512, and 0 V converts
+to 511 with its transitions half an LSB either side.
 
 Electrical characteristics
 --------------------------

@@ -185,3 +185,19 @@ End code missing from the model's ramp
    was 3.5 LSB, so code 1023 never appeared and the draw counted one missing code that belonged to the
    test, not the converter. The ramp now overdrives both ends by 32 LSB, and a test holds an offset of
    3.5 LSB either way to no missing code.
+
+DAC plates not settled at the strobe at ss_cold
+   In steady running at ss_cold a +0.95 FS input read 1000 against 998 in the first two conversions, and a
+   sine lost about 2 dB to a third harmonic. The LSB sub-array's inverters had been sized at half the MSB
+   drivers' widths, on the reasoning that an LSB step weighs 1/32. That is wrong, because each plate still
+   swings the whole of VREF and its residue at the strobe counts in its own bit's weight. The PMOS at ss_cold
+   has only VREF across its gate and slewed. The ``dac_settling`` bench (each trial clearing the bit above
+   the one it sets, strobed as in a conversion) confirmed it on the schematic at ss_cold: 7.7 ns after the
+   step from code 16 to 8, bit 3's plates stood at 0.73 V of 1.0 (P) and 0.34 V of 0 (N), and the residue at
+   the strobe was 0.72 LSB for that step and 0.42 and 0.23 LSB for the steps either side. On the extracted
+   array the same bench gave 0.56 LSB at its worst (code 32 to 16) and 0.15 LSB at the MSB side's bit 6.
+   Doubling every driver on both sides and setting the LSB inverters to half the MSB widths still left
+   0.14 LSB (extracted, bit 3's P plate 1.1 % short at the strobe). Each LSB inverter now has the width of
+   the MSB driver with the same number of units, and the MSB drivers are twice their first widths (b9 16 um
+   PMOS and 6 um NMOS). The worst residue is now 0.010 LSB at ss_cold, 0.012 LSB at tt and 0.019 LSB at
+   ff_hot (extracted, ``signoff sim signoff/adc.toml dac_settling``).

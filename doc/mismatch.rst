@@ -63,6 +63,56 @@ ff_hot. The LSB sub-array's weight is read against the one-unit bit 5, whose own
 samples. The project's row unit_mismatch in ``signoff/cdac.toml`` repeats the unit sigma with 8 samples
 at each corner in CI, which gave 0.075 % at every corner in the clean-clone CI runs of commits 81dd6d8 and c942876.
 
+The mean of ten per-draw estimates is an unbiased estimate of the DNL at 3 sigma, but not a bound on
+it. The next section bounds the unit sigma from 100 draws.
+
+Unit sigma bound over 100 draws
+-------------------------------
+
+``make dnl-bound`` runs ``benches/cdac_weights.sp`` on the extracted array at tt for 100 draws
+(``signoff sim benches/mismatch.toml cdac_weights --corner tt --samples 100 --seed 1 -j 2``) and then
+``benches/dnl_bound.py`` on the draws' logs. The script pools the model's own sums of squares of the
+MSB-side bit steps over every draw (eight degrees of freedom a draw), and takes the one-sided 95 % upper
+bound on the unit sigma from the chi-square distribution on the pooled degrees of freedom. The peak DNL
+at 3 sigma then follows from the model's transition sigma, the same formula that the DNL row uses, added to
+the array's own DNL. We take the array's own DNL from the mean of the 100 draws' bit weights, because that
+mean keeps the error that every draw shares (a plate's parasitic, the bridge) and averages the mismatch
+down by ten.
+
+The figures below come from the extracted CDAC, from one run of those two commands on top of commit
+2f682f9, with the output in ``build/work/model/cdac_mismatch100`` in place of the target's
+``build/dnl_bound``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - draws, pooled degrees of freedom
+     - 100, 800
+   * - unit capacitor sigma, pooled
+     - 0.0998 %
+   * - unit capacitor sigma, 95 % upper bound
+     - 0.1040 %
+   * - array's own DNL (mean weights), at the MSB transition
+     - 0.045 LSB
+   * - peak DNL at 3 sigma, at the pooled sigma
+     - 0.428 LSB
+   * - peak DNL at 3 sigma, at the 95 % bound
+     - 0.445 LSB
+   * - MSB transition read directly: mean, sigma
+     - 0.045 LSB, 0.135 LSB
+   * - MSB transition read directly: mean plus 3 sigma at the 95 % bound of its sigma
+     - 0.503 LSB
+
+At the bound the formula gives 0.445 LSB, inside the specification's 0.5 LSB. With the model's own array
+(ideal bits and the LSB sub-array at its mean weight of 31.00 LSB) it would give 0.400 LSB, because that
+array leaves out the 0.045 LSB by which bit 9 sits above the rest in every draw. The MSB transition read
+directly from the same draws has a sigma about 5 % above the formula's 128 unit sigmas, which is within what
+99 degrees of freedom allow, but its own 95 % bound (1.13 times its sigma) takes it to 0.503 LSB. So the
+direct reading does not show the MSB transition within 0.5 LSB at 95 % confidence, while the pooled unit
+sigma does. The array was not changed for this record.
+
 dc16 over three draws
 ---------------------
 

@@ -16,6 +16,41 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
+# strobe clock gate
+# The and2 passes no glitch only if strobe_en settles while clk is low, after the falling edge
+# that launches it and before the next rising edge. OpenSTA infers a clock-gating check only
+# where the gated clock reaches a register, and this one leaves through a port, so we set the
+# same check as two data checks on the gate's pins. A data check is zero-cycle, so the setup
+# multiplier of 1 moves it to the next rising edge and the hold multiplier of -1 puts the hold
+# on the falling edge that launched strobe_en. logic_flow reports both as the gating slack.
+set strobe_gate {}
+foreach cell [get_fanin -to [get_ports strobe] -flat -only_cells] {
+  if {[string match sg13g2_and2_* [get_property $cell ref_name]]} {
+    lappend strobe_gate $cell
+  }
+}
+if {[llength $strobe_gate] != 1} {
+  error "expected one and2 gating clk onto strobe, found [llength $strobe_gate]"
+}
+
+set strobe_gate_clock {}
+set strobe_gate_enable {}
+foreach pin [get_pins -of_objects $strobe_gate -filter "direction == input"] {
+  if {[llength [get_property $pin clocks]]} {
+    lappend strobe_gate_clock $pin
+  } else {
+    lappend strobe_gate_enable $pin
+  }
+}
+if {[llength $strobe_gate_clock] != 1 || [llength $strobe_gate_enable] != 1} {
+  error "the strobe gate needs one clock input and one enable input"
+}
+
+set_data_check -rise_from $strobe_gate_clock -to $strobe_gate_enable -setup 0.0
+set_data_check -fall_from $strobe_gate_clock -to $strobe_gate_enable -hold 0.0
+set_multicycle_path -setup 1 -through $strobe_gate_enable
+set_multicycle_path -hold -1 -through $strobe_gate_enable
+
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

@@ -24,6 +24,15 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
 
+# strobe clock gate, set in the SDC as a pair of data checks
+puts "== gating"
+foreach side {max min} {
+  foreach end [find_timing_paths -to $::strobe_gate_enable -path_delay $side] {
+    puts "gating slack $side [format %.4f [get_property $end slack]]"
+  }
+}
+report_checks -to $::strobe_gate_enable -path_delay min_max -format full_clock_expanded -digits 4
+
 puts "== power"
 report_power -digits 6
 

@@ -300,17 +300,17 @@ def switch(xa, w, ng, riser, gate_y, sign):
 def draw_drivers(sign, names):
     devices = [
         ("lift", "glift", (8, 4), (1.5, 1)),
-        ("b5", (names["pg5"], names["ng5"]), (0.5, 1), (0.3, 1)),
-        ("b6", (names["pg6"], names["ng6"]), (1, 1), (0.4, 1)),
-        ("b7", (names["pg7"], names["ng7"]), (2, 1), (0.75, 1)),
+        ("b5", (names["pg5"], names["ng5"]), (1, 1), (0.4, 1)),
+        ("b6", (names["pg6"], names["ng6"]), (2, 1), (0.75, 1)),
+        ("b7", (names["pg7"], names["ng7"]), (4, 2), (1.5, 1)),
         "lsb switch",
-        ("b8", (names["pg8"], names["ng8"]), (4, 2), (1.5, 1)),
-        ("b9", (names["pg9"], names["ng9"]), (8, 4), (3, 2)),
-        ("l0", names["g0"], (0.5, 1), (0.3, 1)),
-        ("l1", names["g1"], (0.5, 1), (0.3, 1)),
-        ("l2", names["g2"], (1, 1), (0.4, 1)),
-        ("l3", names["g3"], (2, 1), (0.75, 1)),
-        ("l4", names["g4"], (4, 2), (1.5, 1)),
+        ("b8", (names["pg8"], names["ng8"]), (8, 4), (3, 2)),
+        ("b9", (names["pg9"], names["ng9"]), (16, 8), (6, 4)),
+        ("l0", names["g0"], (1, 1), (0.4, 1)),
+        ("l1", names["g1"], (2, 1), (0.75, 1)),
+        ("l2", names["g2"], (4, 2), (1.5, 1)),
+        ("l3", names["g3"], (8, 4), (3, 2)),
+        ("l4", names["g4"], (16, 8), (6, 4)),
     ]
     ends = {}
 

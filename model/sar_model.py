@@ -16,6 +16,11 @@ IDEAL_WEIGHTS = UNITS * UNIT_WEIGHT
 MSB_SIDE = slice(0, 5)
 LSB_SIDE = slice(5, 10)
 
+# Each side switches 1023 LSB and the N array takes the complement of the code, so the DAC's
+# mid-scale falls between codes 511 and 512. A trial bit is kept only when the input is half an
+# LSB above the trial code's level, and the transfer is floor(p - 0.5).
+HALF_LSB = 0.5
+
 # per side, at ss_cold, the largest it gets
 SAMPLING_CAPACITANCE = 5.3e-12
 SOURCE_RESISTANCE = 200.0
@@ -90,8 +95,8 @@ def sampled_sine(times, amplitude, frequency, phase, ron, capacitance=SAMPLING_C
 def convert(position, converter, rng=None):
     """Binary search of each input position, one comparator decision a bit.
 
-    The comparator keeps a bit when the held input is at or above the trial level, shifted by
-    its offset and the strobe kick, with a fresh noise draw in each decision."""
+    The comparator keeps a bit when the held input is at or above the trial level plus half an
+    LSB, shifted by its offset and the strobe kick, with a fresh noise draw in each decision."""
     position = np.asarray(position, dtype=float) * converter.input_gain
     if converter.sampling_noise_lsb or converter.comparator_noise_lsb:
         if rng is None:
@@ -100,7 +105,8 @@ def convert(position, converter, rng=None):
     codes = np.zeros(position.shape, dtype=np.int64)
     for bit in range(BITS - 1, -1, -1):
         trial = codes | (1 << bit)
-        threshold = dac_level(trial, converter.weights) + converter.offset_lsb + kick(trial, converter.kick_lsb)
+        threshold = (dac_level(trial, converter.weights) + HALF_LSB + converter.offset_lsb
+                     + kick(trial, converter.kick_lsb))
         decision = position
         if converter.comparator_noise_lsb:
             decision = position + rng.normal(0.0, converter.comparator_noise_lsb, position.shape)
@@ -164,11 +170,11 @@ def missing_codes(counts):
 
 # mismatch
 
-def unit_sigma(msb_steps):
-    """Unit capacitor sigma, relative, from the MSB-side bit steps of each side.
+def unit_squares(msb_steps):
+    """Unit-weighted sum of squares of the MSB-side bit steps of each side, and its degrees of freedom.
 
     Each bit's step against its share of the side's total is a group mean about the grand mean,
-    so the unit-weighted sum of squares over the five bits carries four degrees of freedom a side."""
+    so the sum over the five bits carries four degrees of freedom a side."""
     squares, freedom = 0.0, 0
     for steps in msb_steps:
         steps = np.asarray(steps, dtype=float)
@@ -177,12 +183,20 @@ def unit_sigma(msb_steps):
         share = steps / (UNITS[MSB_SIDE] * steps.sum() / UNITS[MSB_SIDE].sum()) - 1.0
         squares += np.sum(UNITS[MSB_SIDE] * share ** 2)
         freedom += len(steps) - 1
+    return squares, freedom
+
+
+def unit_sigma(msb_steps):
+    """Unit capacitor sigma, relative, from the MSB-side bit steps of each side."""
+    squares, freedom = unit_squares(msb_steps)
+    if not freedom:
+        raise ValueError("no MSB-side steps")
     return np.sqrt(squares / freedom) / c4(freedom + 1)
 
 
 def c4(samples):
     """Bias of a sample standard deviation, E[s] = c4 sigma."""
-    return np.sqrt(2.0 / (samples - 1)) * special.gamma(samples / 2) / special.gamma((samples - 1) / 2)
+    return np.sqrt(2.0 / (samples - 1)) * np.exp(special.gammaln(samples / 2) - special.gammaln((samples - 1) / 2))
 
 
 def nominal_weights(lsb_array_weight):
@@ -203,8 +217,12 @@ def transition_sigma(sigma_unit):
     return sigma_unit * np.sqrt((unit_variance + lsb_change ** 2) / 2)
 
 
+def array_dnl(weights):
+    """DNL of codes 1 to 1022 of an array with these weights, without comparator or noise."""
+    widths = np.diff(dac_level(np.arange(CODES), weights))[1:]
+    return widths / widths.mean() - 1.0
+
+
 def dnl_3sigma(weights, sigma_unit):
     """Peak DNL at 3 sigma over codes 1 to 1022: the array's own DNL plus three sigmas of its width."""
-    widths = np.diff(dac_level(np.arange(CODES), weights))[1:]
-    nominal = widths / widths.mean() - 1.0
-    return float(np.max(np.abs(nominal) + 3 * transition_sigma(sigma_unit)[1:]))
+    return float(np.max(np.abs(array_dnl(weights)) + 3 * transition_sigma(sigma_unit)[1:]))

@@ -38,54 +38,63 @@ xb top bot cdac_units8
 xc1 top bot cap_cmim w=10u l=10.09u
 .ends cdac_bridge
 
-* split-gate driver on VREF, sized for a 16-unit plate and scaled by weight
-* pg low pulls the plate to VREF, ng high pulls it to VSS, pg high with ng low floats it
+* split-gate drivers on VREF, one a switched MSB-side plate
+* pg low pulls the plate to VREF, ng high pulls it to VSS, pg high with ng low floats it.
+* A plate's residue at the strobe counts in its own bit's weight, so the widths follow the plate's
+* units and b9 must settle to about 1e-4 of its step in 7.5 ns at ss_cold. The PMOS sees only
+* VREF across its gate, so it is 2.7 times the NMOS.
 .subckt cdac_drive16 vref vss pg ng plate
-* 150 ohm at ss_cold, 1.1 ns into 2.4 pF
-mp plate pg vref vref sg13_lv_pmos w=8u l=0.13u ng=4 as=0.87p ad=1.1p ps=10.4u pd=10.4u
-mn plate ng vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.68p ad=0.51p ps=4.7u pd=3.4u
+mp plate pg vref vref sg13_lv_pmos w=16u l=0.13u ng=8 as=1.74p ad=2.2p ps=20.8u pd=20.8u
+mn plate ng vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.2p ad=1.0p ps=9.4u pd=6.8u
 .ends cdac_drive16
 
 .subckt cdac_drive8 vref vss pg ng plate
-mp plate pg vref vref sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.51p ps=5.7u pd=4.3u
-mn plate ng vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
+mp plate pg vref vref sg13_lv_pmos w=8u l=0.13u ng=4 as=0.87p ad=1.1p ps=10.4u pd=10.4u
+mn plate ng vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.68p ad=0.51p ps=4.7u pd=3.4u
 .ends cdac_drive8
 
 .subckt cdac_drive4 vref vss pg ng plate
-mp plate pg vref vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-mn plate ng vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.2u pd=2.2u
+mp plate pg vref vref sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.51p ps=5.7u pd=4.3u
+mn plate ng vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
 .ends cdac_drive4
 
 .subckt cdac_drive2 vref vss pg ng plate
-mp plate pg vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-mn plate ng vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+mp plate pg vref vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+mn plate ng vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.2u pd=2.2u
 .ends cdac_drive2
 
-* unit plate: smallest devices, still under 1 ns
 .subckt cdac_drive1 vref vss pg ng plate
-mp plate pg vref vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-mn plate ng vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+mp plate pg vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+mn plate ng vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
 .ends cdac_drive1
 
-* LSB inverters, gates tied, half the MSB widths because an LSB step weighs 1/32
+* LSB inverters, gates tied
+* The same widths as the MSB side's drivers for the same units. A plate behind the bridge still
+* moves the whole of VREF and its residue counts in its own weight, and at ss_cold half these
+* widths left bit 3's plates 1 % short at the strobe.
 .subckt cdac_inv16 vref vss g plate
-mp plate g vref vref sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.51p ps=5.7u pd=4.3u
-mn plate g vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
+mp plate g vref vref sg13_lv_pmos w=16u l=0.13u ng=8 as=1.74p ad=2.2p ps=20.8u pd=20.8u
+mn plate g vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.2p ad=1.0p ps=9.4u pd=6.8u
 .ends cdac_inv16
 
 .subckt cdac_inv8 vref vss g plate
-mp plate g vref vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-mn plate g vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.2u pd=2.2u
+mp plate g vref vref sg13_lv_pmos w=8u l=0.13u ng=4 as=0.87p ad=1.1p ps=10.4u pd=10.4u
+mn plate g vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.68p ad=0.51p ps=4.7u pd=3.4u
 .ends cdac_inv8
 
 .subckt cdac_inv4 vref vss g plate
-mp plate g vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-mn plate g vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+mp plate g vref vref sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.51p ps=5.7u pd=4.3u
+mn plate g vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
 .ends cdac_inv4
 
+.subckt cdac_inv2 vref vss g plate
+mp plate g vref vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+mn plate g vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.2u pd=2.2u
+.ends cdac_inv2
+
 .subckt cdac_inv1 vref vss g plate
-mp plate g vref vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-mn plate g vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+mp plate g vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+mn plate g vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
 .ends cdac_inv1
 
 * lift driver, faster than any bit driver so the tops do not dip below ground as the first trial lands
@@ -130,7 +139,7 @@ xc0 lsb l0 cdac_units1
 xd4 vref vss g4 l4 cdac_inv16
 xd3 vref vss g3 l3 cdac_inv8
 xd2 vref vss g2 l2 cdac_inv4
-xd1 vref vss g1 l1 cdac_inv1
+xd1 vref vss g1 l1 cdac_inv2
 xd0 vref vss g0 l0 cdac_inv1
 
 * top-plate switches to vcm

@@ -62,23 +62,10 @@ xglift glift lift vddd vss sg13g2_inv_1
 xhold hold en vddd vss sg13g2_buf_1
 .ends sar_io
 
-.subckt sar_adc vdda vddd vref vss vinp vinn ibias clk rst_n pd
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
-
-* logic, co-simulated
-* Verilator runs the SystemVerilog through d_cosim. Bridges switch at mid-supply with 10 ps
-* of delay, and the model's own output delay stands for a clock-to-output time.
-abridge_in [clk_in rst_in pd_in cmp_in] [dclk drst dpd dcmp] bridge_in
-adut [dclk drst dpd dcmp]
-+ [dsample didle dstrobe dsleep den dlift dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
-+  dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddrdy] sar_cosim
-abridge_out [dsample didle dstrobe dsleep den dlift dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
-+  dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddrdy]
-+ [sample_l idle_b strobe_l sleep_l en_b lift dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy] bridge_out
-.model sar_cosim d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=100p
-.model bridge_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+* analog core with its logic interface, driven by the logic's outputs
+.subckt sar_core vdda vddd vref vss vinp vinn ibias clk rst_n pd
++ clk_in rst_in pd_in cmp_in
++ sample_l idle_b strobe_l sleep_l en_b lift dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 
 xio vddd vss clk rst_n pd outp clk_in rst_in pd_in cmp_in
 + sample_l idle_b strobe_l sleep_l en_b dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 lift
@@ -120,4 +107,27 @@ cw_n6 n6 vss 5f
 cw_n5 n5 vss 5f
 cw_ns ns vss 5f
 cw_outp outp vss 5f
+.ends sar_core
+
+.subckt sar_adc vdda vddd vref vss vinp vinn ibias clk rst_n pd
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
+
+* logic, co-simulated
+* Verilator runs the SystemVerilog through d_cosim. Bridges switch at mid-supply with 10 ps
+* of delay, and the model's own output delay stands for a clock-to-output time.
+abridge_in [clk_in rst_in pd_in cmp_in] [dclk drst dpd dcmp] bridge_in
+adut [dclk drst dpd dcmp]
++ [dsample didle dstrobe dsleep den dlift dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++  dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddrdy] sar_cosim
+abridge_out [dsample didle dstrobe dsleep den dlift dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++  dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddrdy]
++ [sample_l idle_b strobe_l sleep_l en_b lift dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy] bridge_out
+.model sar_cosim d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=100p
+.model bridge_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+
+xcore vdda vddd vref vss vinp vinn ibias clk rst_n pd
++ clk_in rst_in pd_in cmp_in
++ sample_l idle_b strobe_l sleep_l en_b lift dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 sar_core
 .ends sar_adc

@@ -65,6 +65,11 @@ xrdiv10 div9 vss vss rppd w=0.5u l=39u b=0
 * 650 ohm on, which moves the tap by 1 mV.
 mdiv_sw divtop sleep vref vref sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
+* vcm held at VSS in power-down
+* Left floating, vcm drifted with the length of the power-down and came back anywhere up to
+* 0.43 V. Held low, every release starts from the same discharged state.
+mvcm_off vcm sleep vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * output decap, 3 pF
 xdecap vcm vss cap_cmim w=44.7u l=44.7u
 .ends vcm_gen_core

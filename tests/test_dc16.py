@@ -113,3 +113,29 @@ def test_missing_measure_is_an_error():
 def test_empty_log_is_an_error():
     with pytest.raises(ValueError):
         dc16.read_measures("")
+
+
+# model against transistors, below one code
+
+def test_codes_differing_counts_each_input_once_either_way():
+    assert dc16.codes_differing([10, 20, 30, 40], [10, 22, 29, 40]) == 2
+    assert dc16.codes_differing([10, 22, 29, 40], [10, 20, 30, 40]) == 2
+    assert dc16.codes_differing([5, 7], [5, 7]) == 0
+
+
+def test_mean_difference_keeps_its_sign():
+    model = [c + 1 if k % 2 else c for k, c in enumerate(range(100, 116))]
+    transistors = list(range(100, 116))
+    assert dc16.mean_difference(model, transistors) == pytest.approx(0.5)
+    assert dc16.mean_difference(transistors, model) == pytest.approx(-0.5)
+    assert dc16.mean_difference([10, 23, 30], [10, 20, 30]) == pytest.approx(1.0)
+    assert dc16.mean_difference([11, 19], [10, 20]) == pytest.approx(0.0)
+    assert dc16.codes_differing([11, 19], [10, 20]) == 2
+
+
+@pytest.mark.parametrize("codes, reference", [([1, 2], [1]), ([], []), ([1, float("nan")], [1, 2]),
+                                              ([1, "x"], [1, 2])])
+def test_garbled_codes_are_refused(codes, reference):
+    for figure in (dc16.codes_differing, dc16.mean_difference, dc16.code_difference):
+        with pytest.raises(ValueError):
+            figure(codes, reference)

@@ -69,6 +69,62 @@ def test_missing_report_fails(tmp_path):
         logic_flow.read(tmp_path / "timing_slow.log")
 
 
+# strobe clock gate
+
+def test_gating_slack_known_values():
+    text = case("slow.log")
+    assert logic_flow.gating_slack(text, "max") == pytest.approx(7.2249, abs=1e-6)
+    assert logic_flow.gating_slack(text, "min") == pytest.approx(0.5251, abs=1e-6)
+
+
+def test_gating_slack_is_not_the_worst_slack():
+    text = case("fast.log")
+    assert logic_flow.gating_slack(text, "min") == pytest.approx(0.2219, abs=1e-6)
+    assert logic_flow.worst_slack(text, "min") == pytest.approx(0.1219, abs=1e-6)
+
+
+def test_negative_gating_slack_keeps_its_sign():
+    text = case("negative.log")
+    assert logic_flow.gating_slack(text, "max") == pytest.approx(-0.0412, abs=1e-6)
+    assert logic_flow.gating_slack(text, "min") == pytest.approx(-0.1034, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_gating_corner_in_either_order(order):
+    texts = {corner: case(f"{corner}.log") for corner in order}
+    setup = {corner: logic_flow.gating_slack(texts[corner], "max") for corner in order}
+    hold = {corner: logic_flow.gating_slack(texts[corner], "min") for corner in order}
+    assert logic_flow.worst_over(setup) == ("slow", pytest.approx(7.2249, abs=1e-6))
+    assert logic_flow.worst_over(hold) == ("fast", pytest.approx(0.2219, abs=1e-6))
+
+
+def test_missing_gating_section_fails():
+    with pytest.raises(ValueError, match="no gating section"):
+        logic_flow.gating_slack(case("route.log"), "max")
+
+
+def test_gating_line_outside_its_section_is_not_read():
+    text = "gating slack max 7.2249\n== gating\n== power\ngating slack max 7.2249\n"
+    with pytest.raises(ValueError, match="found 0"):
+        logic_flow.gating_slack(text, "max")
+
+
+def test_missing_or_repeated_gating_line_fails():
+    text = case("fast.log")
+    with pytest.raises(ValueError, match="found 0"):
+        logic_flow.gating_slack(text.replace("gating slack min 0.2219\n", ""), "min")
+    with pytest.raises(ValueError, match="found 2"):
+        logic_flow.gating_slack(text + "gating slack max 7.5634\n", "max")
+
+
+def test_garbled_gating_slack_fails():
+    text = case("garbled.log")
+    with pytest.raises(ValueError, match="not a number"):
+        logic_flow.gating_slack(text, "max")
+    with pytest.raises(ValueError, match="not a number"):
+        logic_flow.gating_slack(text, "min")
+
+
 # timing log health
 
 def test_forwarded_strobe_is_the_only_tolerated_finding():

@@ -107,6 +107,33 @@ def test_ramp_reaches_both_end_codes_past_an_offset(offset):
     assert model.missing_codes(model.code_histogram(narrow)) == 1
 
 
+def short_msb(shortfall, noise_lsb):
+    weights = model.IDEAL_WEIGHTS.astype(float)
+    weights[0] -= shortfall
+    return model.Converter(weights=weights, comparator_noise_lsb=noise_lsb)
+
+
+def test_missing_code_is_counted_through_comparator_noise():
+    # An MSB one LSB short leaves code 511 no width. With 0.12 LSB of noise the noisy ramp still
+    # scatters hits onto it, which is the count that missed it.
+    adc = short_msb(1.0, 0.12)
+    noisy = model.code_histogram(model_bench.ramp_record(adc, np.random.default_rng(1)))
+    assert noisy[511] > 0
+    assert model.missing_codes(noisy) == 0
+    assert model_bench.missing_code_count(adc) == 1
+
+
+def test_narrow_code_under_noise_is_not_missing():
+    assert model_bench.missing_code_count(short_msb(0.5, 0.12)) == 0
+    assert model_bench.missing_code_count(model.Converter(comparator_noise_lsb=0.12, sampling_noise_lsb=0.1)) == 0
+
+
+def test_missing_code_count_keeps_the_draw():
+    adc = short_msb(1.0, 0.12)
+    model_bench.missing_code_count(adc)
+    assert adc.comparator_noise_lsb == 0.12
+
+
 def test_histogram_rejects_codes_out_of_range():
     with pytest.raises(ValueError):
         model.code_histogram(np.array([0, 1024]))
@@ -116,15 +143,31 @@ def test_histogram_rejects_codes_out_of_range():
 
 # conversion
 
-def test_ideal_conversion_is_the_floor_of_the_position():
-    positions = np.array([0.2, 1.0, 100.3, 511.99, 512.0, 1023.7, 1030.0, -3.0])
-    assert model.convert(positions, model.Converter()).tolist() == [0, 1, 100, 511, 512, 1023, 1023, 0]
+def test_ideal_conversion_is_the_floor_of_the_position_less_half_an_lsb():
+    positions = np.array([0.2, 1.6, 100.3, 100.8, 512.0, 512.6, 1023.7, 1030.0, -3.0])
+    assert model.convert(positions, model.Converter()).tolist() == [0, 1, 99, 100, 511, 512, 1023, 1023, 0]
+
+
+@pytest.mark.parametrize("code", [1, 2, 256, 511, 512, 513, 1022, 1023])
+def test_code_changes_where_the_circuit_does(code):
+    # the circuit goes from code - 1 to code at p = code + 0.5
+    below, above = model.convert([code + 0.5 - 0.01, code + 0.5 + 0.01], model.Converter()).tolist()
+    assert (below, above) == (code - 1, code)
+
+
+def test_code_changes_at_the_same_volts_as_the_circuit():
+    # floor((vd*1024/vref + 1023)/2), the transistors' transfer, at 0.4 and 0.6 LSB either side of 0 V
+    lsb = 2.0 / 1024
+    volts = [-0.6 * lsb, -0.4 * lsb, 0.4 * lsb, 0.6 * lsb]
+    codes = model.convert(model.input_position(volts, 1.0), model.Converter())
+    assert codes.tolist() == [int(np.floor((v * 1024 + 1023) / 2)) for v in volts] == [510, 511, 511, 512]
 
 
 def test_offset_and_kick_shift_the_thresholds_their_own_way():
     assert model.convert([100.3], model.Converter(offset_lsb=0.5))[0] == 99
     assert model.convert([100.3], model.Converter(offset_lsb=-0.5))[0] == 100
-    assert model.convert([100.8], model.Converter(offset_lsb=-0.5))[0] == 101
+    assert model.convert([101.2], model.Converter())[0] == 100
+    assert model.convert([101.2], model.Converter(offset_lsb=-0.5))[0] == 101
     assert model.kick(np.array([0, 1023]), 0.4).tolist() == pytest.approx([-0.4, 0.4])
     assert model.convert([1000.2], model.Converter(kick_lsb=0.4))[0] == 999
     assert model.convert([20.2], model.Converter(kick_lsb=0.4))[0] == 20
@@ -189,6 +232,16 @@ def test_unit_sigma_pools_to_the_drawn_sigma(sigma):
     assert np.mean(estimates) == pytest.approx(sigma, rel=0.04)
 
 
+def test_unit_squares_add_up_over_sides():
+    squares, freedom = model.unit_squares([[16.16, 8, 4, 2, 1]])
+    share = np.array([16.16, 8, 4, 2, 1]) / (np.array([16, 8, 4, 2, 1]) * 31.16 / 31) - 1
+    assert squares == pytest.approx(np.sum(np.array([16, 8, 4, 2, 1]) * share ** 2))
+    assert freedom == 4
+    assert model.unit_squares([[16.16, 8, 4, 2, 1], [16, 8, 4, 2, 1]]) == (pytest.approx(squares), 8)
+    with pytest.raises(ValueError):
+        model.unit_sigma([])
+
+
 def test_unit_sigma_of_a_perfect_array_is_zero():
     assert model.unit_sigma([[16, 8, 4, 2, 1], [32, 16, 8, 4, 2]]) == pytest.approx(0.0, abs=1e-12)
 
@@ -215,6 +268,7 @@ def test_dnl_3sigma_adds_the_arrays_own_dnl():
 def test_c4_matches_its_table():
     assert model.c4(2) == pytest.approx(0.7979, abs=1e-4)
     assert model.c4(10) == pytest.approx(0.9727, abs=1e-4)
+    assert model.c4(801) == pytest.approx(1 - 1 / (4 * 800), abs=1e-6)
 
 
 # block figures into the converter
@@ -271,5 +325,6 @@ def test_code_difference_takes_the_largest_either_way():
 def test_model_codes_at_dc16_inputs_follow_the_ideal_transfer():
     volts = dc16.inputs(1.0)
     codes = dc16.model_codes(volts, model.Converter(), 1.0)
-    ideal = [int(np.floor((v + 1.0) * 512)) for v in volts]
+    ideal = [int(np.floor((v + 1.0) * 512 - 0.5)) for v in volts]
     assert codes.tolist() == ideal
+    assert sum(int(np.floor((v + 1.0) * 512)) != code for v, code in zip(volts, ideal)) == 8

@@ -1,0 +1,150 @@
+"""Types out benches/dac_settling.sp: the logic's outputs as PWL sources for the worst DAC transitions."""
+
+import sys
+from pathlib import Path
+
+DECK = Path(__file__).resolve().parent / "dac_settling.sp"
+
+PERIOD = 15.625
+DELAY = 0.2  # clock edge to the logic's output at the interface, as in the co-simulation
+EDGE = 0.05
+HOLD = 3  # cycles each trial code stays, so that it is settled before the next
+FINAL = 2  # cycles from a strobe to the settled reading
+
+# Frame P converts +FS and only takes its first trial. Frame N converts -FS with every
+# decision low, so each trial clears the bit above the one it sets: 512, 256, ..., 1.
+TRACK_P = 2
+SAMPLE_P = TRACK_P + 4
+TRACK_N = SAMPLE_P + 4
+SAMPLE_N = TRACK_N + 4
+CODES_N = [512 >> step for step in range(10)]
+END = SAMPLE_N + 1 + HOLD * len(CODES_N)
+
+SIGNALS = ["sample_l", "idle_b", "strobe_l", "sleep_l", "en_b", "lift"] + [f"dac{bit}" for bit in range(9, -1, -1)]
+
+
+def rising(cycle):
+    return cycle * PERIOD
+
+
+def falling(cycle):
+    return cycle * PERIOD + PERIOD / 2
+
+
+def events():
+    """(time in ns, signal, level) for every change of the logic's outputs."""
+    changes = []
+
+    def put(time, signal, level):
+        changes.append((time + DELAY, signal, level))
+
+    def code(time, value):
+        for bit in range(10):
+            put(time, f"dac{bit}", (value >> bit) & 1)
+
+    # idle with the Vcm generator awake, then tracking
+    put(0, "idle_b", 0)
+    put(0, "en_b", 0)
+    put(falling(TRACK_P - 1), "en_b", 1)
+    put(rising(TRACK_P), "idle_b", 1)
+    put(rising(TRACK_P), "sample_l", 1)
+
+    # frame P: first trial only
+    put(rising(SAMPLE_P), "sample_l", 0)
+    put(falling(SAMPLE_P), "en_b", 0)
+    put(falling(SAMPLE_P), "lift", 1)
+    code(falling(SAMPLE_P), 512)
+    strobes = [SAMPLE_P + 1]
+    put(falling(SAMPLE_P + FINAL + 1), "en_b", 1)
+    put(rising(TRACK_N), "sample_l", 1)
+    put(falling(TRACK_N), "lift", 0)
+    code(falling(TRACK_N), 0)
+
+    # frame N: every trial, each clearing the bit above
+    put(rising(SAMPLE_N), "sample_l", 0)
+    put(falling(SAMPLE_N), "en_b", 0)
+    put(falling(SAMPLE_N), "lift", 1)
+    for step, value in enumerate(CODES_N):
+        code(falling(SAMPLE_N + HOLD * step), value)
+        strobes.append(SAMPLE_N + HOLD * step + 1)
+
+    for cycle in strobes:
+        put(rising(cycle), "strobe_l", 1)
+        put(falling(cycle), "strobe_l", 0)
+    return changes, strobes
+
+
+def pwl(changes, signal, start):
+    """PWL text of one signal, with its edges EDGE long and centred on each change."""
+    points = [(0.0, start)]
+    level = start
+    for time, name, new in sorted(changes):
+        if name != signal or new == level:
+            continue
+        points.append((time - EDGE / 2, level))
+        points.append((time + EDGE / 2, new))
+        level = new
+    return " ".join(f"{time:.4f}n {{{value}*vdd}}" for time, value in points)
+
+
+def deck():
+    changes, strobes = events()
+    start = {signal: 0 for signal in SIGNALS}
+    start["sample_l"] = 0
+    lines = [
+        "* dac_settling: residue of each bit's worst transition at the strobe",
+        "* Typed out by benches/dac_settling.py, which holds the sequence; edit that and rerun it.",
+        ".include $ROOT/benches/supply_fixture.inc",
+        "",
+        "* frame P samples +FS and frame N -FS, with the step after frame P's last reading",
+        f".param tstep={falling(SAMPLE_P + FINAL + 1) + 1:.4f}n",
+        "vinp vinp_src 0 pwl(0 {0.5+vref/2} {tstep} {0.5+vref/2} {tstep+1n} {0.5-vref/2})",
+        "vinn vinn_src 0 pwl(0 {0.5-vref/2} {tstep} {0.5-vref/2} {tstep+1n} {0.5+vref/2})",
+        "vclk clk_src 0 0",
+        "vrst rst_src 0 {vdd}",
+        "vpd pd_src 0 0",
+        "",
+        "* the logic's outputs, as the co-simulation's bridges drive them",
+    ]
+    for signal in SIGNALS:
+        lines.append(f"v{signal} {signal} 0 pwl({pwl(changes, signal, start[signal])})")
+    lines += [
+        "",
+        "xcore vdda vddd vref 0 vinp vinn ibias clk rst_n pd",
+        "+ clk_in rst_in pd_in cmp_in",
+        "+ " + " ".join(SIGNALS[:6] + [f"dac{bit}" for bit in range(9, -1, -1)]) + " sar_core",
+        "",
+        "* top difference, for the bench only",
+        "bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)",
+        ".save v(diff) v(xcore.cclk)",
+        f".tran 50p {rising(END) + 1:.4f}n",
+        "",
+        "* top difference as the strobe starts to rise, before its kick, and once settled two cycles later",
+    ]
+    names = ["first_p"] + [f"step{9 - step}" for step in range(10)]
+    for index, (name, cycle) in enumerate(zip(names, strobes)):
+        lines.append(f".meas tran vs_{name} find v(diff) when v(xcore.cclk)={{0.1*vdd}} rise={index + 1}")
+        lines.append(f".meas tran vf_{name} find v(diff) at={rising(cycle + FINAL):.4f}n")
+    lines += [
+        "",
+        "* top difference per LSB, from the settled codes 512 and 256 of frame N",
+        ".meas tran volts_per_lsb param='(vf_step9-vf_step8)/256'",
+        ".meas tran lsb_mv param='volts_per_lsb*1000'",
+        "",
+        "* residues in LSB of the converter; step9 is the first trial from -FS, step8 to step0 each",
+        "* set a bit and clear the one above it",
+    ]
+    for name in names:
+        lines.append(f".meas tran res_{name} param='(vs_{name}-vf_{name})/volts_per_lsb'")
+    worst = f"abs(res_{names[0]})"
+    for name in names[1:]:
+        worst = f"max({worst},abs(res_{name}))"
+    lines += [f".meas tran residue_lsb param='{worst}'", ".end", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    text = deck()
+    if "--check" in sys.argv:
+        sys.exit(0 if DECK.read_text() == text else "benches/dac_settling.sp differs from its generator")
+    DECK.write_text(text)

@@ -1,0 +1,82 @@
+* dac_settling: residue of each bit's worst transition at the strobe
+* Typed out by benches/dac_settling.py, which holds the sequence; edit that and rerun it.
+.include $ROOT/benches/supply_fixture.inc
+
+* frame P samples +FS and frame N -FS, with the step after frame P's last reading
+.param tstep=149.4375n
+vinp vinp_src 0 pwl(0 {0.5+vref/2} {tstep} {0.5+vref/2} {tstep+1n} {0.5-vref/2})
+vinn vinn_src 0 pwl(0 {0.5-vref/2} {tstep} {0.5-vref/2} {tstep+1n} {0.5+vref/2})
+vclk clk_src 0 0
+vrst rst_src 0 {vdd}
+vpd pd_src 0 0
+
+* the logic's outputs, as the co-simulation's bridges drive them
+vsample_l sample_l 0 pwl(0.0000n {0*vdd} 31.4250n {0*vdd} 31.4750n {1*vdd} 93.9250n {1*vdd} 93.9750n {0*vdd} 156.4250n {0*vdd} 156.4750n {1*vdd} 218.9250n {1*vdd} 218.9750n {0*vdd})
+vidle_b idle_b 0 pwl(0.0000n {0*vdd} 31.4250n {0*vdd} 31.4750n {1*vdd})
+vstrobe_l strobe_l 0 pwl(0.0000n {0*vdd} 109.5500n {0*vdd} 109.6000n {1*vdd} 117.3625n {1*vdd} 117.4125n {0*vdd} 234.5500n {0*vdd} 234.6000n {1*vdd} 242.3625n {1*vdd} 242.4125n {0*vdd} 281.4250n {0*vdd} 281.4750n {1*vdd} 289.2375n {1*vdd} 289.2875n {0*vdd} 328.3000n {0*vdd} 328.3500n {1*vdd} 336.1125n {1*vdd} 336.1625n {0*vdd} 375.1750n {0*vdd} 375.2250n {1*vdd} 382.9875n {1*vdd} 383.0375n {0*vdd} 422.0500n {0*vdd} 422.1000n {1*vdd} 429.8625n {1*vdd} 429.9125n {0*vdd} 468.9250n {0*vdd} 468.9750n {1*vdd} 476.7375n {1*vdd} 476.7875n {0*vdd} 515.8000n {0*vdd} 515.8500n {1*vdd} 523.6125n {1*vdd} 523.6625n {0*vdd} 562.6750n {0*vdd} 562.7250n {1*vdd} 570.4875n {1*vdd} 570.5375n {0*vdd} 609.5500n {0*vdd} 609.6000n {1*vdd} 617.3625n {1*vdd} 617.4125n {0*vdd} 656.4250n {0*vdd} 656.4750n {1*vdd} 664.2375n {1*vdd} 664.2875n {0*vdd})
+vsleep_l sleep_l 0 pwl(0.0000n {0*vdd})
+ven_b en_b 0 pwl(0.0000n {0*vdd} 23.6125n {0*vdd} 23.6625n {1*vdd} 101.7375n {1*vdd} 101.7875n {0*vdd} 148.6125n {0*vdd} 148.6625n {1*vdd} 226.7375n {1*vdd} 226.7875n {0*vdd})
+vlift lift 0 pwl(0.0000n {0*vdd} 101.7375n {0*vdd} 101.7875n {1*vdd} 164.2375n {1*vdd} 164.2875n {0*vdd} 226.7375n {0*vdd} 226.7875n {1*vdd})
+vdac9 dac9 0 pwl(0.0000n {0*vdd} 101.7375n {0*vdd} 101.7875n {1*vdd} 164.2375n {1*vdd} 164.2875n {0*vdd} 226.7375n {0*vdd} 226.7875n {1*vdd} 273.6125n {1*vdd} 273.6625n {0*vdd})
+vdac8 dac8 0 pwl(0.0000n {0*vdd} 273.6125n {0*vdd} 273.6625n {1*vdd} 320.4875n {1*vdd} 320.5375n {0*vdd})
+vdac7 dac7 0 pwl(0.0000n {0*vdd} 320.4875n {0*vdd} 320.5375n {1*vdd} 367.3625n {1*vdd} 367.4125n {0*vdd})
+vdac6 dac6 0 pwl(0.0000n {0*vdd} 367.3625n {0*vdd} 367.4125n {1*vdd} 414.2375n {1*vdd} 414.2875n {0*vdd})
+vdac5 dac5 0 pwl(0.0000n {0*vdd} 414.2375n {0*vdd} 414.2875n {1*vdd} 461.1125n {1*vdd} 461.1625n {0*vdd})
+vdac4 dac4 0 pwl(0.0000n {0*vdd} 461.1125n {0*vdd} 461.1625n {1*vdd} 507.9875n {1*vdd} 508.0375n {0*vdd})
+vdac3 dac3 0 pwl(0.0000n {0*vdd} 507.9875n {0*vdd} 508.0375n {1*vdd} 554.8625n {1*vdd} 554.9125n {0*vdd})
+vdac2 dac2 0 pwl(0.0000n {0*vdd} 554.8625n {0*vdd} 554.9125n {1*vdd} 601.7375n {1*vdd} 601.7875n {0*vdd})
+vdac1 dac1 0 pwl(0.0000n {0*vdd} 601.7375n {0*vdd} 601.7875n {1*vdd} 648.6125n {1*vdd} 648.6625n {0*vdd})
+vdac0 dac0 0 pwl(0.0000n {0*vdd} 648.6125n {0*vdd} 648.6625n {1*vdd})
+
+xcore vdda vddd vref 0 vinp vinn ibias clk rst_n pd
++ clk_in rst_in pd_in cmp_in
++ sample_l idle_b strobe_l sleep_l en_b lift dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 sar_core
+
+* top difference, for the bench only
+bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)
+.save v(diff) v(xcore.cclk)
+.tran 50p 704.1250n
+
+* top difference as the strobe starts to rise, before its kick, and once settled two cycles later
+.meas tran vs_first_p find v(diff) when v(xcore.cclk)={0.1*vdd} rise=1
+.meas tran vf_first_p find v(diff) at=140.6250n
+.meas tran vs_step9 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=2
+.meas tran vf_step9 find v(diff) at=265.6250n
+.meas tran vs_step8 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=3
+.meas tran vf_step8 find v(diff) at=312.5000n
+.meas tran vs_step7 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=4
+.meas tran vf_step7 find v(diff) at=359.3750n
+.meas tran vs_step6 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=5
+.meas tran vf_step6 find v(diff) at=406.2500n
+.meas tran vs_step5 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=6
+.meas tran vf_step5 find v(diff) at=453.1250n
+.meas tran vs_step4 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=7
+.meas tran vf_step4 find v(diff) at=500.0000n
+.meas tran vs_step3 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=8
+.meas tran vf_step3 find v(diff) at=546.8750n
+.meas tran vs_step2 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=9
+.meas tran vf_step2 find v(diff) at=593.7500n
+.meas tran vs_step1 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=10
+.meas tran vf_step1 find v(diff) at=640.6250n
+.meas tran vs_step0 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=11
+.meas tran vf_step0 find v(diff) at=687.5000n
+
+* top difference per LSB, from the settled codes 512 and 256 of frame N
+.meas tran volts_per_lsb param='(vf_step9-vf_step8)/256'
+.meas tran lsb_mv param='volts_per_lsb*1000'
+
+* residues in LSB of the converter; step9 is the first trial from -FS, step8 to step0 each
+* set a bit and clear the one above it
+.meas tran res_first_p param='(vs_first_p-vf_first_p)/volts_per_lsb'
+.meas tran res_step9 param='(vs_step9-vf_step9)/volts_per_lsb'
+.meas tran res_step8 param='(vs_step8-vf_step8)/volts_per_lsb'
+.meas tran res_step7 param='(vs_step7-vf_step7)/volts_per_lsb'
+.meas tran res_step6 param='(vs_step6-vf_step6)/volts_per_lsb'
+.meas tran res_step5 param='(vs_step5-vf_step5)/volts_per_lsb'
+.meas tran res_step4 param='(vs_step4-vf_step4)/volts_per_lsb'
+.meas tran res_step3 param='(vs_step3-vf_step3)/volts_per_lsb'
+.meas tran res_step2 param='(vs_step2-vf_step2)/volts_per_lsb'
+.meas tran res_step1 param='(vs_step1-vf_step1)/volts_per_lsb'
+.meas tran res_step0 param='(vs_step0-vf_step0)/volts_per_lsb'
+.meas tran residue_lsb param='max(max(max(max(max(max(max(max(max(max(abs(res_first_p),abs(res_step9)),abs(res_step8)),abs(res_step7)),abs(res_step6)),abs(res_step5)),abs(res_step4)),abs(res_step3)),abs(res_step2)),abs(res_step1)),abs(res_step0))'
+.end

@@ -1,0 +1,41 @@
+* sine_run: the whole ADC converting a coherent sine from reset and after a power-down, set up by benches/sine.py
+.include $ROOT/benches/adc_fixture.inc
+
+.param tclk=15.625n t0=39.0625n tconv=250n
+.param tpd={t0+(conversions+1)*tconv+20n}
+.param frame_after={ceil((tpd+0.3u-t0+3*tclk)/tconv)}
+.param trel={t0+frame_after*tconv-3*tclk+0.5n}
+.csparam conversions={conversions+lead} tclk={tclk}
+
+* differential sine around 0.5 V, 200 ohm a side
+vinp vinp_src 0 sin(0.5 {amplitude/2} {frequency} 0 0 {phase_deg})
+vinn vinn_src 0 sin(0.5 {amplitude/2} {frequency} 0 0 {phase_deg+180})
+
+* PD rises after the last conversion of the run from reset, for about 0.3 us. It falls just after
+* a clock edge chosen so that the frames after it sample on the same grid as those before it.
+vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
+vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+0.2n} {vdd} {trel} {vdd} {trel+0.2n} 0)
+
+* warm-up frames after reset and after the release, and one frame a flagged conversion
+.tran 100p {t0+(frame_after+lead+1)*tconv+10n}
+
+.control
+save v(code) v(drdy) v(vdda) v(xadc.xcore.ts) v(xadc.xcore.vcm)
+run
+let half = v(vdda)[0]/2
+
+* Each flagged code with its own sampling instant, the opening of the top switches eleven cycles
+* before its DRDY. Idle also closes them, so counting openings from the start would not do.
+let k = 1
+while k <= conversions
+  meas tran code_k find v(code) when v(drdy)=$&half fall=$&k
+  meas tran drdy_k when v(drdy)=$&half rise=$&k
+  let frame_start = drdy_k - 11.5*tclk
+  meas tran sample_k when v(xadc.xcore.ts)=$&half fall=1 td=$&frame_start
+  meas tran vcm_k find v(xadc.xcore.vcm) at=$&sample_k
+  echo "conversion $&k code $&code_k drdy $&drdy_k sample $&sample_k vcm $&vcm_k"
+  let k = k + 1
+end
+.endc
+.end
