@@ -6,7 +6,7 @@ RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
 .PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch cdac-mismatch dnl-bound \
 	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives characterise \
-	datasheet model logic flow sine
+	datasheet model logic flow sine scurve
 
 all: cosim
 
@@ -125,6 +125,11 @@ build/characterise/wake-%.log: $(COSIM) layout
 build/characterise/powerdown-%.log: $(COSIM) layout
 	@rm -rf build/characterise/powerdown-$* && mkdir -p build/characterise
 	-$(CHARACTERISE) powerdown --corner ff_hot --at temp=$(subst m,-,$*) --out build/characterise/powerdown-$* > $@ 2>&1
+
+# comparator noise from a transient S-curve at ff_hot beside the noise bench's estimate, about half an
+# hour on two cores; it reads the drawn CDAC (make layout) and leaves its table in build/scurve/spec
+scurve: | build/layout/cdac.gds
+	signoff sim benches/scurve.toml noise scurve --corner ff_hot -j 1 --out build/scurve 2>&1 | tee build/scurve.log
 
 # one model run at one corner, the logic testbench, and the logic through OpenROAD
 # signoff takes no single sample, so this runs two draws and the first is the one to read

@@ -25,6 +25,8 @@ BLOCKS = {
     "offset": ("offset_mv",),
     "noise": ("comparator_noise_mv", "ktc_noise_mv"),
     "kickback": ("kick_code_mv",),
+    "dac_settling": ("res_first_p",) + tuple(f"res_step{bit}" for bit in range(9, -1, -1)),
+    "track": ("track_delay_ns",),
 }
 
 
@@ -87,6 +89,11 @@ def converter(blocks, vref, noise=True):
     attenuation = 32 * unit_step_mv / (1e3 * vref)
     top_lsb_mv = attenuation * LSB_MV * vref
     bit_weights = [weights[f"w{bit}"] for bit in range(9, -1, -1)]
+    settling = {}
+    if "dac_settling" in blocks:
+        residues = blocks["dac_settling"]
+        settling = dict(first_trial_settling_lsb=(residues["res_step9"], residues["res_first_p"]),
+                        settling_lsb=[residues[f"res_step{bit}"] for bit in range(8, -1, -1)])
     return sar_model.Converter(
         weights=bit_weights,
         input_gain=sar_model.sample_weights(bit_weights),
@@ -94,12 +101,26 @@ def converter(blocks, vref, noise=True):
         kick_lsb=blocks["kickback"]["kick_code_mv"] / top_lsb_mv if "kickback" in blocks else 0.0,
         comparator_noise_lsb=blocks["noise"]["comparator_noise_mv"] / top_lsb_mv if noise else 0.0,
         sampling_noise_lsb=blocks["noise"]["ktc_noise_mv"] / (LSB_MV * vref) if noise else 0.0,
+        **settling,
     ), attenuation
 
 
 def ron(blocks):
+    """The bootstrap's on-resistance against input voltage, as the model's sampled sine takes it.
+
+    With the track deck's figure, the curve also carries the rest of the sampling network's delay
+    (the top switch, the wiring and the array's own capacitance at this corner) as a constant
+    series resistance, so that the model's held input lags the source by the measured delay at
+    mid-range."""
     figures = blocks["ron"]
-    return sar_model.ron_curve(figures["ron_0"], figures["ron_05"], figures["ron_10"])
+    curve = sar_model.ron_curve(figures["ron_0"], figures["ron_05"], figures["ron_10"])
+    if "track" in blocks:
+        delay = blocks["track"]["track_delay_ns"] * 1e-9
+        extra = delay / sar_model.SAMPLING_CAPACITANCE - sar_model.SOURCE_RESISTANCE - curve(0.5)
+        if extra < 0:
+            raise ValueError(f"the tracking delay of {delay * 1e9:.3f} ns is shorter than the source and switch alone")
+        curve = curve + extra
+    return curve
 
 
 def msb_steps(blocks):

@@ -48,7 +48,7 @@ def main():
 
     with ThreadPoolExecutor(2) as pool:
         run = pool.submit(blocks.run_deck, "convert", folder, header, netlist)
-        figures = blocks.run_blocks(folder, header, netlist, names=("cdac_weights", "offset", "kickback"), jobs=1)
+        figures = blocks.run_blocks(folder, header, netlist, names=("cdac_weights", "offset", "kickback", "dac_settling"), jobs=1)
         log = run.result()
     measured = blocks.read_measures(log, codes_names + FIGURES)
 

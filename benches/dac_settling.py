@@ -116,7 +116,7 @@ def deck():
         "",
         "* top difference, for the bench only",
         "bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)",
-        ".save v(diff) v(xcore.cclk)",
+        ".save v(diff) v(xcore.cclk) v(xcore.topp) v(xcore.topn) " + " ".join(f"v(xcore.{net})" for net in gate_nets()),
         f".tran 50p {rising(END) + 1:.4f}n",
         "",
         "* top difference as the strobe starts to rise, before its kick, and once settled two cycles later",
@@ -139,8 +139,61 @@ def deck():
     worst = f"abs(res_{names[0]})"
     for name in names[1:]:
         worst = f"max({worst},abs(res_{name}))"
-    lines += [f".meas tran residue_lsb param='{worst}'", ".end", ""]
+    lines += [f".meas tran residue_lsb param='{worst}'", ""]
+    lines += skew_measures() + [""] + floor_measures() + [".end", ""]
     return "\n".join(lines)
+
+
+def gates(bit, side, rising_plate):
+    """The decode output that moves a plate of a bit, and whether it rises as the plate moves."""
+    if bit >= 5:
+        # the PMOS gate falls to raise a plate, the NMOS gate rises to lower it
+        return (f"pg{side}{bit}", False) if rising_plate else (f"ng{side}{bit}", True)
+    return f"g{side}{bit}", not rising_plate
+
+
+def gate_nets():
+    nets = []
+    for bit in range(9, -1, -1):
+        for side in "pn":
+            for rising_plate in (True, False):
+                net, _ = gates(bit, side, rising_plate)
+                if net not in nets:
+                    nets.append(net)
+    return nets
+
+
+def skew_measures():
+    """Time from the cleared bit's gate edge to the set bit's, each side, at every step of frame N."""
+    lines = ["* decode skew of each step: the set bit's gate edge after the cleared bit's, on both sides"]
+    names = []
+    for step, bit in enumerate(range(8, -1, -1), start=1):
+        update = falling(SAMPLE_N + HOLD * step) - 1
+        for side in "pn":
+            # on P the cleared plate falls and the set plate rises; N takes the complement
+            for role, rising_plate in (("clear", side == "n"), ("set", side == "p")):
+                net, up = gates(bit + (role == "clear"), side, rising_plate)
+                edge = "rise" if up else "fall"
+                lines.append(f".meas tran t_{role}_{side}{bit} when v(xcore.{net})={{vdd/2}} {edge}=1 td={update:.4f}n")
+            name = f"skew_{side}{bit}"
+            lines.append(f".meas tran {name} param='(t_set_{side}{bit}-t_clear_{side}{bit})*1e9'")
+            names.append(name)
+    worst = f"abs({names[0]})"
+    for name in names[1:]:
+        worst = f"max({worst},abs({name}))"
+    lines.append(f".meas tran gate_skew_ns param='{worst}'")
+    return lines
+
+
+def floor_measures():
+    """The lowest that either top goes from each frame's sampling to its last reading."""
+    spans = [(rising(SAMPLE_P), rising(SAMPLE_P + 1 + FINAL)), (rising(SAMPLE_N), rising(END))]
+    lines = ["* lowest top over each frame's trials, which must stay above ground"]
+    for index, (start, stop) in enumerate(spans):
+        for side in "pn":
+            lines.append(f".meas tran top{side}_min{index} min v(xcore.top{side}) from={start:.4f}n to={stop:.4f}n")
+    lines.append(".meas tran top_min_v param='min(min(topp_min0,topn_min0),min(topp_min1,topn_min1))'")
+    return lines
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ xcore vdda vddd vref 0 vinp vinn ibias clk rst_n pd
 
 * top difference, for the bench only
 bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)
-.save v(diff) v(xcore.cclk)
+.save v(diff) v(xcore.cclk) v(xcore.topp) v(xcore.topn) v(xcore.pgp9) v(xcore.ngp9) v(xcore.pgn9) v(xcore.ngn9) v(xcore.pgp8) v(xcore.ngp8) v(xcore.pgn8) v(xcore.ngn8) v(xcore.pgp7) v(xcore.ngp7) v(xcore.pgn7) v(xcore.ngn7) v(xcore.pgp6) v(xcore.ngp6) v(xcore.pgn6) v(xcore.ngn6) v(xcore.pgp5) v(xcore.ngp5) v(xcore.pgn5) v(xcore.ngn5) v(xcore.gp4) v(xcore.gn4) v(xcore.gp3) v(xcore.gn3) v(xcore.gp2) v(xcore.gn2) v(xcore.gp1) v(xcore.gn1) v(xcore.gp0) v(xcore.gn0)
 .tran 50p 704.1250n
 
 * top difference as the strobe starts to rise, before its kick, and once settled two cycles later
@@ -79,4 +79,68 @@ bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)
 .meas tran res_step1 param='(vs_step1-vf_step1)/volts_per_lsb'
 .meas tran res_step0 param='(vs_step0-vf_step0)/volts_per_lsb'
 .meas tran residue_lsb param='max(max(max(max(max(max(max(max(max(max(abs(res_first_p),abs(res_step9)),abs(res_step8)),abs(res_step7)),abs(res_step6)),abs(res_step5)),abs(res_step4)),abs(res_step3)),abs(res_step2)),abs(res_step1)),abs(res_step0))'
+
+* decode skew of each step: the set bit's gate edge after the cleared bit's, on both sides
+.meas tran t_clear_p8 when v(xcore.ngp9)={vdd/2} rise=1 td=272.4375n
+.meas tran t_set_p8 when v(xcore.pgp8)={vdd/2} fall=1 td=272.4375n
+.meas tran skew_p8 param='(t_set_p8-t_clear_p8)*1e9'
+.meas tran t_clear_n8 when v(xcore.pgn9)={vdd/2} fall=1 td=272.4375n
+.meas tran t_set_n8 when v(xcore.ngn8)={vdd/2} rise=1 td=272.4375n
+.meas tran skew_n8 param='(t_set_n8-t_clear_n8)*1e9'
+.meas tran t_clear_p7 when v(xcore.ngp8)={vdd/2} rise=1 td=319.3125n
+.meas tran t_set_p7 when v(xcore.pgp7)={vdd/2} fall=1 td=319.3125n
+.meas tran skew_p7 param='(t_set_p7-t_clear_p7)*1e9'
+.meas tran t_clear_n7 when v(xcore.pgn8)={vdd/2} fall=1 td=319.3125n
+.meas tran t_set_n7 when v(xcore.ngn7)={vdd/2} rise=1 td=319.3125n
+.meas tran skew_n7 param='(t_set_n7-t_clear_n7)*1e9'
+.meas tran t_clear_p6 when v(xcore.ngp7)={vdd/2} rise=1 td=366.1875n
+.meas tran t_set_p6 when v(xcore.pgp6)={vdd/2} fall=1 td=366.1875n
+.meas tran skew_p6 param='(t_set_p6-t_clear_p6)*1e9'
+.meas tran t_clear_n6 when v(xcore.pgn7)={vdd/2} fall=1 td=366.1875n
+.meas tran t_set_n6 when v(xcore.ngn6)={vdd/2} rise=1 td=366.1875n
+.meas tran skew_n6 param='(t_set_n6-t_clear_n6)*1e9'
+.meas tran t_clear_p5 when v(xcore.ngp6)={vdd/2} rise=1 td=413.0625n
+.meas tran t_set_p5 when v(xcore.pgp5)={vdd/2} fall=1 td=413.0625n
+.meas tran skew_p5 param='(t_set_p5-t_clear_p5)*1e9'
+.meas tran t_clear_n5 when v(xcore.pgn6)={vdd/2} fall=1 td=413.0625n
+.meas tran t_set_n5 when v(xcore.ngn5)={vdd/2} rise=1 td=413.0625n
+.meas tran skew_n5 param='(t_set_n5-t_clear_n5)*1e9'
+.meas tran t_clear_p4 when v(xcore.ngp5)={vdd/2} rise=1 td=459.9375n
+.meas tran t_set_p4 when v(xcore.gp4)={vdd/2} fall=1 td=459.9375n
+.meas tran skew_p4 param='(t_set_p4-t_clear_p4)*1e9'
+.meas tran t_clear_n4 when v(xcore.pgn5)={vdd/2} fall=1 td=459.9375n
+.meas tran t_set_n4 when v(xcore.gn4)={vdd/2} rise=1 td=459.9375n
+.meas tran skew_n4 param='(t_set_n4-t_clear_n4)*1e9'
+.meas tran t_clear_p3 when v(xcore.gp4)={vdd/2} rise=1 td=506.8125n
+.meas tran t_set_p3 when v(xcore.gp3)={vdd/2} fall=1 td=506.8125n
+.meas tran skew_p3 param='(t_set_p3-t_clear_p3)*1e9'
+.meas tran t_clear_n3 when v(xcore.gn4)={vdd/2} fall=1 td=506.8125n
+.meas tran t_set_n3 when v(xcore.gn3)={vdd/2} rise=1 td=506.8125n
+.meas tran skew_n3 param='(t_set_n3-t_clear_n3)*1e9'
+.meas tran t_clear_p2 when v(xcore.gp3)={vdd/2} rise=1 td=553.6875n
+.meas tran t_set_p2 when v(xcore.gp2)={vdd/2} fall=1 td=553.6875n
+.meas tran skew_p2 param='(t_set_p2-t_clear_p2)*1e9'
+.meas tran t_clear_n2 when v(xcore.gn3)={vdd/2} fall=1 td=553.6875n
+.meas tran t_set_n2 when v(xcore.gn2)={vdd/2} rise=1 td=553.6875n
+.meas tran skew_n2 param='(t_set_n2-t_clear_n2)*1e9'
+.meas tran t_clear_p1 when v(xcore.gp2)={vdd/2} rise=1 td=600.5625n
+.meas tran t_set_p1 when v(xcore.gp1)={vdd/2} fall=1 td=600.5625n
+.meas tran skew_p1 param='(t_set_p1-t_clear_p1)*1e9'
+.meas tran t_clear_n1 when v(xcore.gn2)={vdd/2} fall=1 td=600.5625n
+.meas tran t_set_n1 when v(xcore.gn1)={vdd/2} rise=1 td=600.5625n
+.meas tran skew_n1 param='(t_set_n1-t_clear_n1)*1e9'
+.meas tran t_clear_p0 when v(xcore.gp1)={vdd/2} rise=1 td=647.4375n
+.meas tran t_set_p0 when v(xcore.gp0)={vdd/2} fall=1 td=647.4375n
+.meas tran skew_p0 param='(t_set_p0-t_clear_p0)*1e9'
+.meas tran t_clear_n0 when v(xcore.gn1)={vdd/2} fall=1 td=647.4375n
+.meas tran t_set_n0 when v(xcore.gn0)={vdd/2} rise=1 td=647.4375n
+.meas tran skew_n0 param='(t_set_n0-t_clear_n0)*1e9'
+.meas tran gate_skew_ns param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(skew_p8),abs(skew_n8)),abs(skew_p7)),abs(skew_n7)),abs(skew_p6)),abs(skew_n6)),abs(skew_p5)),abs(skew_n5)),abs(skew_p4)),abs(skew_n4)),abs(skew_p3)),abs(skew_n3)),abs(skew_p2)),abs(skew_n2)),abs(skew_p1)),abs(skew_n1)),abs(skew_p0)),abs(skew_n0))'
+
+* lowest top over each frame's trials, which must stay above ground
+.meas tran topp_min0 min v(xcore.topp) from=93.7500n to=140.6250n
+.meas tran topn_min0 min v(xcore.topn) from=93.7500n to=140.6250n
+.meas tran topp_min1 min v(xcore.topp) from=218.7500n to=703.1250n
+.meas tran topn_min1 min v(xcore.topn) from=218.7500n to=703.1250n
+.meas tran top_min_v param='min(min(topp_min0,topn_min0),min(topp_min1,topn_min1))'
 .end

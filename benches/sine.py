@@ -111,7 +111,7 @@ def main():
               f" phase_deg={PHASE_DEG}\n")
 
     # the model's block decks run beside the long transistor run
-    names = ("ron", "cdac_weights", "offset", "kickback")
+    names = ("ron", "track", "cdac_weights", "offset", "kickback", "dac_settling")
     with ThreadPoolExecutor(2) as pool:
         run = pool.submit(blocks.run_deck, "sine_run", folder, header, netlist, params=params)
         figures = blocks.run_blocks(folder, header, netlist, names=names, jobs=1)

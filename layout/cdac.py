@@ -299,11 +299,11 @@ def switch(xa, w, ng, riser, gate_y, sign):
 
 def draw_drivers(sign, names):
     devices = [
-        ("lift", "glift", (8, 4), (1.5, 1)),
+        ("lift", "glift", (16, 8), (1.5, 1)),
         ("b5", (names["pg5"], names["ng5"]), (1, 1), (0.4, 1)),
         ("b6", (names["pg6"], names["ng6"]), (2, 1), (0.75, 1)),
-        ("b7", (names["pg7"], names["ng7"]), (4, 2), (1.5, 1)),
         "lsb switch",
+        ("b7", (names["pg7"], names["ng7"]), (4, 2), (1.5, 1)),
         ("b8", (names["pg8"], names["ng8"]), (8, 4), (3, 2)),
         ("b9", (names["pg9"], names["ng9"]), (16, 8), (6, 4)),
         ("l0", names["g0"], (1, 1), (0.4, 1)),

@@ -37,6 +37,8 @@ class Converter:
     kick_lsb: float = 0.0
     comparator_noise_lsb: float = 0.0
     sampling_noise_lsb: float = 0.0
+    first_trial_settling_lsb: tuple = (0.0, 0.0)
+    settling_lsb: np.ndarray = field(default_factory=lambda: np.zeros(BITS - 1))
 
 
 # input and DAC levels
@@ -68,6 +70,20 @@ def sample_weights(weights):
     return (weights[MSB_SIDE].sum() + weights[4]) / CODES
 
 
+def settling(codes, bit, position, converter):
+    """DAC residue at a trial's strobe, in LSB, positive where the DAC still reads high.
+
+    The first trial moves every MSB plate away from the held input, so its residue runs from the
+    -FS figure to the +FS one with the input. A later trial carries its bit's residue when the trial
+    before it cleared the bit above, the transition that the dac_settling bench measures, and none
+    when that bit was kept."""
+    if bit == BITS - 1:
+        low, high = converter.first_trial_settling_lsb
+        return low + (high - low) * np.clip(np.asarray(position, dtype=float) / CODES, 0.0, 1.0)
+    cleared = ((np.asarray(codes) >> (bit + 1)) & 1) == 0
+    return np.where(cleared, np.asarray(converter.settling_lsb, dtype=float)[BITS - 2 - bit], 0.0)
+
+
 # bootstrapped switch
 
 def ron_curve(ron_at_0, ron_at_half, ron_at_1):
@@ -96,7 +112,8 @@ def convert(position, converter, rng=None):
     """Binary search of each input position, one comparator decision a bit.
 
     The comparator keeps a bit when the held input is at or above the trial level plus half an
-    LSB, shifted by its offset and the strobe kick, with a fresh noise draw in each decision."""
+    LSB, shifted by its offset, the strobe kick and the DAC's residue at the strobe, with a fresh
+    noise draw in each decision."""
     position = np.asarray(position, dtype=float) * converter.input_gain
     if converter.sampling_noise_lsb or converter.comparator_noise_lsb:
         if rng is None:
@@ -106,7 +123,7 @@ def convert(position, converter, rng=None):
     for bit in range(BITS - 1, -1, -1):
         trial = codes | (1 << bit)
         threshold = (dac_level(trial, converter.weights) + HALF_LSB + converter.offset_lsb
-                     + kick(trial, converter.kick_lsb))
+                     + kick(trial, converter.kick_lsb) + settling(codes, bit, position, converter))
         decision = position
         if converter.comparator_noise_lsb:
             decision = position + rng.normal(0.0, converter.comparator_noise_lsb, position.shape)

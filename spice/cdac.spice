@@ -98,8 +98,10 @@ mn plate g vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
 .ends cdac_inv1
 
 * lift driver, faster than any bit driver so the tops do not dip below ground as the first trial lands
+* 3.2 um of PMOS a unit against 1 um on b9. With 8 um the doubled bit drivers beat it and the tops
+* reached -27 mV at ff_hot.
 .subckt cdac_lift vref vss g plate
-mp plate g vref vref sg13_lv_pmos w=8u l=0.13u ng=4 as=0.87p ad=1.1p ps=10.4u pd=10.4u
+mp plate g vref vref sg13_lv_pmos w=16u l=0.13u ng=8 as=1.74p ad=2.2p ps=20.8u pd=20.8u
 mn plate g vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
 .ends cdac_lift
 

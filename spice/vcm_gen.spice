@@ -25,12 +25,15 @@ mbias_mb nmid_m nbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u 
 mbias_msw pbias sleepb bias_stack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 mbias_off nbias sleep vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* tail mirror, 1:15
+* tail mirror, 1:30
 * 2/0.5 unit, saturated above 0.12 V at ss_cold
 mbias_p pbias pbias vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 mbias_pu pbias sleepb vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 15 unit fingers
-mtail tail pbias vdda vdda sg13_lv_pmos w=30u l=0.5u ng=15 as=6p ad=6p ps=38u pd=38u
+* 30 unit fingers, 60 uA
+* The tops come back to vcm at every tracking phase still holding the last sample's vcm plus the
+* code's charge, and the loop has 62.5 ns to remove it. At 30 uA that was one time constant, so
+* vcm carried 40 % of each frame's error into the next and took 1 us to settle after a release.
+mtail tail pbias vdda vdda sg13_lv_pmos w=60u l=0.5u ng=30 as=12p ad=12p ps=76u pd=76u
 
 * input pair
 * Lengths from 0.25 um up have the lowest threshold here, and 0.5 um leaves the

@@ -64,3 +64,24 @@ def test_residue_is_measured_before_its_settled_reading():
 def test_pwl_edges_have_their_length():
     text = dac_settling.pwl([(10.0, "lift", 1)], "lift", 0)
     assert text == "0.0000n {0*vdd} 9.9750n {0*vdd} 10.0250n {1*vdd}"
+
+
+@pytest.mark.parametrize("bit, side, rising_plate, expected", [
+    (9, "p", True, ("pgp9", False)),   # PMOS gate falls to raise an MSB plate
+    (9, "p", False, ("ngp9", True)),   # NMOS gate rises to lower it
+    (4, "p", True, ("gp4", False)),    # inverter input falls to raise an LSB plate
+    (4, "n", False, ("gn4", True)),
+    (5, "n", True, ("pgn5", False)),
+])
+def test_gate_that_moves_each_plate(bit, side, rising_plate, expected):
+    assert dac_settling.gates(bit, side, rising_plate) == expected
+
+
+def test_skew_pairs_the_cleared_and_set_bits():
+    text = "\n".join(dac_settling.skew_measures())
+    # step setting bit 4 clears bit 5: on P bit 5's plate falls and bit 4's rises
+    assert re.search(r"t_clear_p4 when v\(xcore\.ngp5\)=\{vdd/2\} rise=1", text)
+    assert re.search(r"t_set_p4 when v\(xcore\.gp4\)=\{vdd/2\} fall=1", text)
+    assert re.search(r"t_clear_n4 when v\(xcore\.pgn5\)=\{vdd/2\} fall=1", text)
+    assert re.search(r"t_set_n4 when v\(xcore\.gn4\)=\{vdd/2\} rise=1", text)
+    assert text.count("param='(t_set_") == 18

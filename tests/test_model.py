@@ -328,3 +328,47 @@ def test_model_codes_at_dc16_inputs_follow_the_ideal_transfer():
     ideal = [int(np.floor((v + 1.0) * 512 - 0.5)) for v in volts]
     assert codes.tolist() == ideal
     assert sum(int(np.floor((v + 1.0) * 512)) != code for v, code in zip(volts, ideal)) == 8
+
+
+# DAC residue at the strobe
+
+def test_first_trial_residue_follows_the_input():
+    adc = model.Converter(first_trial_settling_lsb=(-0.2, 0.4))
+    values = model.settling(np.zeros(3, dtype=int), 9, np.array([0.0, 512.0, 1024.0]), adc)
+    assert values == pytest.approx([-0.2, 0.1, 0.4])
+
+
+def test_later_residue_only_after_a_cleared_bit():
+    residues = np.zeros(9)
+    residues[8 - 3] = 0.3  # bit 3
+    adc = model.Converter(settling_lsb=residues)
+    # code 16 set so far means bit 4 was kept; code 0 means it was cleared
+    values = model.settling(np.array([16, 0]), 3, np.array([500.0, 500.0]), adc)
+    assert values == pytest.approx([0.0, 0.3])
+    assert model.settling(np.array([0]), 2, np.array([500.0]), adc) == pytest.approx([0.0])
+
+
+def test_residue_moves_the_code_the_right_way():
+    # input 0.2 LSB above the last trial's threshold (code 9 at 9.5), reached after bit 1 was cleared
+    residues = np.zeros(9)
+    residues[8] = 0.3  # bit 0
+    position = np.array([9.7])
+    assert model.convert(position, model.Converter())[0] == 9
+    assert model.convert(position, model.Converter(settling_lsb=residues))[0] == 8
+    assert model.convert(position, model.Converter(settling_lsb=-residues))[0] == 9
+
+
+def test_tracking_delay_becomes_series_resistance():
+    figures = {"ron": {"ron_0": 100.0, "ron_05": 150.0, "ron_10": 200.0}}
+    plain = blocks.ron(figures)
+    assert plain(0.5) == pytest.approx(150.0)
+    delay_ns = (200.0 + 150.0 + 300.0) * model.SAMPLING_CAPACITANCE * 1e9
+    with_track = blocks.ron({**figures, "track": {"track_delay_ns": delay_ns}})
+    assert with_track(0.5) == pytest.approx(450.0)
+    assert with_track(1.0) - with_track(0.0) == pytest.approx(100.0)
+
+
+def test_tracking_delay_too_short_fails():
+    figures = {"ron": {"ron_0": 100.0, "ron_05": 150.0, "ron_10": 200.0}, "track": {"track_delay_ns": 1.0}}
+    with pytest.raises(ValueError):
+        blocks.ron(figures)
