@@ -20,6 +20,7 @@ LEVEL_DBFS = -0.5
 RECORD = 32  # codes in the coherent record, one period of the input's pattern
 LEAD = 4  # flagged conversions after reset and after a release, each compared with its twin in the record
 PHASE_DEG = 10.0
+RUNS = ((0.0, 1), (180.0, 0))  # tone phase offset in degrees, and whether the run takes a power-down
 
 LINE = re.compile(r"^conversion (\S+) code (\S+) drdy (\S+) sample (\S+) vcm (\S+)\s*$")
 
@@ -66,31 +67,30 @@ def read_conversions(text, count):
     return codes.astype(int), drdy, sample, vcm
 
 
-def twins(sample, record, frequency):
-    """For each conversion, the index of the record conversion that held the same input value.
+def twins(angles, record_angles, frequency, tolerance=0.1e-9):
+    """For each conversion, the index in the record of the conversion that held the same input value.
 
-    The tone is coherent over the record, so an instant a whole number of tone periods from one of
-    the record's sampling instants sees the same input. A conversion with no such twin, or one
-    whose instant is more than 0.1 ns off the record's grid, is an error."""
-    sample = np.asarray(sample)
-    instants = sample[record]
+    Two samples of the coherent tone hold the same value when the tone's phase at their instants is
+    the same. A conversion with no such twin, or whose phase is more than 0.1 ns of the tone off every
+    record phase, is an error."""
+    record_angles = np.asarray(record_angles)
+    limit = 2 * np.pi * frequency * tolerance
     found = []
-    for instant in sample:
-        periods = (instant - instants) * frequency
-        match = np.flatnonzero(np.abs(periods - np.round(periods)) * 1e9 / frequency < 0.1)
+    for angle in np.asarray(angles):
+        apart = np.angle(np.exp(1j * (angle - record_angles)))
+        match = np.flatnonzero(np.abs(apart) < limit)
         if len(match) != 1:
-            raise Unreadable(f"the conversion sampled at {instant * 1e9:.3f} ns has no twin in the record")
-        found.append(record.start + int(match[0]))
+            raise Unreadable(f"the conversion at tone phase {np.degrees(angle) % 360:.3f} deg has no twin in the record")
+        found.append(int(match[0]))
     return np.array(found)
 
 
-def lead_error(codes, leads, twin):
-    """Worst code difference of the lead conversions from their twins in steady running."""
+def lead_error(codes, record_codes, twin):
+    """Worst code difference of conversions from their twins in the record, in steady running."""
     codes = np.asarray(codes)
-    leads = np.asarray(leads)
-    if not leads.size:
+    if not codes.size:
         raise ValueError("no lead conversions")
-    return int(np.max(np.abs(codes[leads] - codes[np.asarray(twin)[leads]])))
+    return int(np.max(np.abs(codes - np.asarray(record_codes)[np.asarray(twin)])))
 
 
 def model_codes(times, adc, ron, amplitude, frequency, phase, vref):
@@ -103,42 +103,65 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
-    before = LEAD + RECORD
-    count = before + LEAD
     signal_bin, frequency = tone()
     amplitude = 10 ** (LEVEL_DBFS / 20) * vref
-    params = (f".param conversions={before} lead={LEAD} amplitude={amplitude:.6f} frequency={frequency:.1f}"
-              f" phase_deg={PHASE_DEG}\n")
+    half = RECORD // 2
 
-    # the model's block decks run beside the long transistor run
+    # Two runs side by side, each holding half the record. The second's tone starts half a turn
+    # later, which is 16 samples on in the coherent pattern, so its half follows the first's.
+    # Only the first takes a power-down after its record and converts LEAD more after the release.
+    def params(offset, release):
+        return (f".param conversions={LEAD + half} lead={LEAD} release={release} amplitude={amplitude:.6f}"
+                f" frequency={frequency:.1f} phase_deg={PHASE_DEG + offset}\n")
+
     names = ("ron", "track", "cdac_weights", "offset", "kickback", "dac_settling")
-    with ThreadPoolExecutor(2) as pool:
-        run = pool.submit(blocks.run_deck, "sine_run", folder, header, netlist, params=params)
+    with ThreadPoolExecutor(3) as pool:
+        runs = [pool.submit(blocks.run_deck, "sine_run", folder, header, netlist, params=params(offset, release),
+                            stem=f"sine_run_{index}")
+                for index, (offset, release) in enumerate(RUNS)]
         figures = blocks.run_blocks(folder, header, netlist, names=names, jobs=1)
-        log = run.result()
+        logs = [run.result() for run in runs]
 
-    codes, drdy, sample, vcm = read_conversions(log, count)
-    record = slice(LEAD, LEAD + RECORD)
-    twin = twins(sample, record, frequency)
-    after_reset = np.arange(LEAD)
-    after_release = np.arange(before, count)
     adc, _ = blocks.converter(figures, vref, noise=False)
-    modelled = model_codes(sample, adc, blocks.ron(figures), amplitude, frequency, np.radians(PHASE_DEG), vref)
+    ron = blocks.ron(figures)
+    results = []
+    for log, (offset, release) in zip(logs, RUNS):
+        count = LEAD + half + LEAD * release
+        codes, _, sample, vcm = read_conversions(log, count)
+        phase = np.radians(PHASE_DEG + offset)
+        results.append(dict(codes=codes, sample=sample, vcm=vcm, angle=2 * np.pi * frequency * sample + phase,
+                            model=model_codes(sample, adc, ron, amplitude, frequency, phase, vref)))
 
-    for index in range(count):
-        print(f"code {index + 1}: {codes[index]} model {modelled[index]} twin {codes[twin[index]]}"
-              f" at {sample[index] * 1e9:.3f} ns, vcm {vcm[index] * 1e3:.2f} mV")
-    steady_vcm = vcm[record]
+    record = slice(LEAD, LEAD + half)
+    record_codes = np.concatenate([run["codes"][record] for run in results])
+    record_model = np.concatenate([run["model"][record] for run in results])
+    record_angles = np.concatenate([run["angle"][record] for run in results])
+    record_vcm = np.concatenate([run["vcm"][record] for run in results])
+    reset = [(run["codes"][:LEAD], run["angle"][:LEAD]) for run in results]
+    release = [(run["codes"][LEAD + half:], run["angle"][LEAD + half:]) for run in results if len(run["codes"]) > LEAD + half]
+    if not release:
+        raise Unreadable("no conversions after the release")
+
+    for number, run in enumerate(results):
+        twin = twins(run["angle"], record_angles, frequency)
+        for index in range(len(run["codes"])):
+            print(f"run {number} code {index + 1}: {run['codes'][index]} model {run['model'][index]}"
+                  f" twin {record_codes[twin[index]]} at {run['sample'][index] * 1e9:.3f} ns,"
+                  f" vcm {run['vcm'][index] * 1e3:.2f} mV")
+
+    def worst(groups):
+        return max(lead_error(codes, record_codes, twins(angles, record_angles, frequency)) for codes, angles in groups)
+
     print(f"frequency_mhz = {frequency / 1e6:.6f}")
-    print(f"sndr_db = {sar_model.sndr_db(codes[record], signal_bin):.3f}")
-    print(f"model_sndr_db = {sar_model.sndr_db(modelled[record], signal_bin):.3f}")
-    print(f"model_code_difference = {int(np.max(np.abs(codes[record] - modelled[record])))}")
-    print(f"reset_code_error = {lead_error(codes, after_reset, twin)}")
-    print(f"release_code_error = {lead_error(codes, after_release, twin)}")
-    print(f"lead_code_error = {lead_error(codes, np.concatenate([after_reset, after_release]), twin)}")
-    print(f"vcm_mean_mv = {steady_vcm.mean() * 1e3:.3f}")
-    print(f"vcm_spread_mv = {np.ptp(steady_vcm) * 1e3:.3f}")
-    print(f"vcm_first_mv = {vcm[0] * 1e3:.3f}")
+    print(f"sndr_db = {sar_model.sndr_db(record_codes, signal_bin):.3f}")
+    print(f"model_sndr_db = {sar_model.sndr_db(record_model, signal_bin):.3f}")
+    print(f"model_code_difference = {int(np.max(np.abs(record_codes - record_model)))}")
+    print(f"reset_code_error = {worst(reset)}")
+    print(f"release_code_error = {worst(release)}")
+    print(f"lead_code_error = {worst(reset + release)}")
+    print(f"vcm_mean_mv = {record_vcm.mean() * 1e3:.3f}")
+    print(f"vcm_spread_mv = {np.ptp(record_vcm) * 1e3:.3f}")
+    print(f"vcm_first_mv = {max(run['vcm'][0] for run in results) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

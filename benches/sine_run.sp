@@ -5,20 +5,21 @@
 .param tpd={t0+(conversions+1)*tconv+20n}
 .param frame_after={ceil((tpd+0.3u-t0+3*tclk)/tconv)}
 .param trel={t0+frame_after*tconv-3*tclk+0.5n}
-.csparam conversions={conversions+lead} tclk={tclk}
+.param tstop={release ? t0+(frame_after+lead+1)*tconv+10n : t0+(conversions+1)*tconv+10n}
+.csparam conversions={conversions+lead*release} tclk={tclk}
 
 * differential sine around 0.5 V, 200 ohm a side
 vinp vinp_src 0 sin(0.5 {amplitude/2} {frequency} 0 0 {phase_deg})
 vinn vinn_src 0 sin(0.5 {amplitude/2} {frequency} 0 0 {phase_deg+180})
 
-* PD rises after the last conversion of the run from reset, for about 0.3 us. It falls just after
-* a clock edge chosen so that the frames after it sample on the same grid as those before it.
+* With release set, PD rises after the last conversion of the run from reset, for about 0.3 us. It
+* falls just after a clock edge chosen so that the frames after it sample on the same grid as before.
 vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
-vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+0.2n} {vdd} {trel} {vdd} {trel+0.2n} 0)
+vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+0.2n} {vdd*release} {trel} {vdd*release} {trel+0.2n} 0)
 
 * warm-up frames after reset and after the release, and one frame a flagged conversion
-.tran 100p {t0+(frame_after+lead+1)*tconv+10n}
+.tran 100p {tstop}
 
 .control
 save v(code) v(drdy) v(vdda) v(xadc.xcore.ts) v(xadc.xcore.vcm)

@@ -21,7 +21,13 @@ ROWS = [
     ("adc", "missing_codes", "Missing codes", "model"),
     ("adc", "dc_error", "DC error after endpoint fit, 16 inputs", "transistors, extracted CDAC"),
     ("adc", "model_agreement", "Model against transistors, 16 inputs", "model and transistors"),
-    ("adc", "conversion", "Code error, 4 DC points", "transistors, extracted CDAC"),
+    ("adc", "conversion", "Code error, 7 DC points", "transistors, extracted CDAC"),
+    ("adc", "steady_shift", "First codes after reset against steady running, +-0.95 FS", "transistors, extracted CDAC"),
+    ("adc", "steady_agreement", "Model against transistors in steady running, 3 DC points", "model and transistors"),
+    ("adc", "sndr_transistor", "SNDR, -0.5 dBFS sine, 32 conversions", "transistors, extracted CDAC"),
+    ("adc", "first_code", "First flagged codes after reset and release, moving input", "transistors, extracted CDAC"),
+    ("adc", "vcm_movement", "vcm spread at the sampling instants", "transistors, extracted CDAC"),
+    ("adc", "dac_settling", "DAC residue at the strobe, worst transition", "transistors, extracted CDAC"),
     ("adc", "input_noise", "Input-referred noise", "transistors, extracted CDAC, .noise estimate"),
     ("adc", "ktc_noise", "kT/C noise of the sampled array", "transistors, extracted CDAC, .noise estimate"),
     ("adc", "sampling_settling", "Sampling error after 62.5 ns", "transistors, extracted CDAC"),
@@ -40,6 +46,8 @@ ROWS = [
     ("adc", "logic_setup_slack", "Logic setup slack, slow and fast", "routed logic"),
     ("adc", "logic_hold_slack", "Logic hold slack, slow and fast", "routed logic"),
     ("adc", "logic_route_violations", "Logic route violations", "routed logic"),
+    ("adc", "logic_gating_setup_slack", "Strobe gate setup slack, slow and fast", "routed logic"),
+    ("adc", "logic_gating_hold_slack", "Strobe gate hold slack, slow and fast", "routed logic"),
 ]
 WHERE = re.compile(r"^(tt|ss_cold|ff_hot)\b")
 

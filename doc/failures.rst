@@ -201,3 +201,32 @@ DAC plates not settled at the strobe at ss_cold
    the MSB driver with the same number of units, and the MSB drivers are twice their first widths (b9 16 um
    PMOS and 6 um NMOS). The worst residue is now 0.010 LSB at ss_cold, 0.012 LSB at tt and 0.019 LSB at
    ff_hot (extracted, ``signoff sim signoff/adc.toml dac_settling``).
+
+Lift outpaced by the stronger bit drivers
+   With the bit drivers doubled, the P top fell to -7.7 mV and the N top to -27 mV at ff_hot in the
+   ``convert`` run, because the bit NMOS now pulled their plates down faster than the 8 um lift PMOS
+   raised the lift group. The lift PMOS is now 16 um (3.2 um a unit, against 1 um a unit on b9). A
+   transient dip to -12 mV remains on the N top at ff_hot while the second trial lands at -0.95 FS, where
+   bit 8's NMOS falls a few tens of picoseconds ahead of bit 9's PMOS. At that depth the off top switch
+   leaks of the order of 0.003 LSB, and the ``first_trial`` bench bounds the leakage of the first trial.
+
+vcm carrying its error from frame to frame
+   The tops return to vcm at each tracking phase still holding the last sample's vcm plus the lift, and
+   the Vcm OTA had 62.5 ns to remove that with a loop time constant of about 60 ns at a 30 uA tail. So
+   vcm kept about 40 % of each frame's error. After reset it sampled at 384, 334, 311 and 301 mV in the
+   warm-up and the first three flagged frames (sine bench at ss_cold), and the codes follow vcm by about
+   0.05 LSB/mV near full scale, so the first flagged code at -0.85 FS read 2 LSB off the same input in
+   steady running. The tail is now 60 uA (phase margin 81 degrees, power 157 uW at tt), the first flagged
+   frame samples at 317 mV and its code is within 1 LSB of steady running.
+
+vcm floating in power-down
+   vcm floated in power-down and came back anywhere up to 0.43 V, so the first codes after a release
+   depended on how long the converter had slept. An NMOS now holds vcm at VSS while ``sleep`` is high, so
+   every release starts from the discharged state that the ``wakeup`` bench runs first.
+
+Model lagging the transistors by 2 ns on a sine
+   The model's held input lagged the source by the RC of the 200 ohm source and the bootstrap only, about
+   1.9 ns at ss_cold. The transistors' sine codes sat up to 13 codes off the model's, one way on rising
+   slopes and the other on falling ones. The top switch (342 ohm at ss_cold) is in series too, because
+   each top's share of the sampled charge flows through it. The ``track`` bench now measures the whole
+   network's delay while tracking (3.77 ns at ss_cold), and the model takes it.

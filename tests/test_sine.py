@@ -68,34 +68,41 @@ def test_garbled_or_impossible_code_fails(bad):
         sine.read_conversions(text, 2)
 
 
-def test_twins_one_record_apart():
-    record_length = 32
+def record_angles(frequency, phase=0.3, start=1e-6):
+    return 2 * np.pi * frequency * (start + np.arange(32) / RATE) + phase
+
+
+def test_twins_by_tone_phase():
     _, frequency = sine.tone()
-    sample = np.arange(4 + record_length + 4) / RATE
-    record = slice(4, 4 + record_length)
-    twin = sine.twins(sample, record, frequency)
-    assert list(twin[:4]) == [4 + record_length - 4 + k for k in range(4)]
-    assert list(twin[record]) == list(range(4, 4 + record_length))
-    assert list(twin[-4:]) == [4 + k for k in range(4)]
+    record = record_angles(frequency)
+    # a sample 32 conversions earlier, and one 8 us plus one frame later
+    angles = np.array([record[3] - 2 * np.pi * 15, record[5] + 2 * np.pi * frequency * (8e-6 + 1 / RATE)])
+    assert list(sine.twins(angles, record, frequency)) == [3, 6]
+
+
+def test_half_turn_run_continues_the_record():
+    # a run whose tone starts half a turn later holds the pattern 16 samples on, at the same instants
+    _, frequency = sine.tone()
+    record = record_angles(frequency)
+    shifted = record[:16] + np.pi
+    assert list(sine.twins(shifted, record, frequency)) == list(range(16, 32))
 
 
 def test_off_grid_instant_has_no_twin():
     _, frequency = sine.tone()
-    sample = np.arange(40) / RATE
-    sample[38] += 2e-9
+    record = record_angles(frequency)
     with pytest.raises(sine.Unreadable):
-        sine.twins(sample, slice(4, 36), frequency)
+        sine.twins(np.array([record[7] + 2 * np.pi * frequency * 2e-9]), record, frequency)
 
 
 def test_lead_error_either_way():
-    codes = np.array([10, 20, 30, 40])
-    twin = np.array([2, 3, 2, 3])
-    assert sine.lead_error(codes, [0, 1], twin) == 20
-    assert sine.lead_error(codes[::-1].copy(), [0, 1], twin) == 20
-    assert sine.lead_error(np.array([31, 40, 30, 40]), [0, 1], twin) == 1
-    assert sine.lead_error(np.array([29, 40, 30, 40]), [0], twin) == 1
+    record_codes = np.array([10, 20, 30, 40])
+    assert sine.lead_error([12, 20], record_codes, [0, 1]) == 2
+    assert sine.lead_error([10, 17], record_codes, [0, 1]) == 3
+    assert sine.lead_error([41, 29], record_codes, [3, 2]) == 1
+    assert sine.lead_error([29, 41], record_codes, [2, 3]) == 1
     with pytest.raises(ValueError):
-        sine.lead_error(codes, [], twin)
+        sine.lead_error([], record_codes, [])
 
 
 def test_ideal_model_record_sndr_near_quantization():

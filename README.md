@@ -48,7 +48,7 @@ That CI run (`.ci/run` in a clean clone with an empty HOME) took 21 min 10 s on 
 
 ## Use
 
-The main job converts four DC points (including +-0.95 FS) with the whole ADC on transistors and the logic co-simulated, at the typical corner:
+The main job converts seven DC points with the whole ADC on transistors and the logic co-simulated, at the typical corner. The first four follow reset with the input moving by up to 1.9 V from frame to frame, and the last three (+-0.95 FS and mid-scale) are read after 1.25 us of running and printed beside the model's codes:
 
     make convert
 
@@ -56,7 +56,7 @@ The tests:
 
     make test
 
-Other targets: `make sim BENCH=comparator CORNER=ss_cold` runs one bench at one corner, `make model CORNER=ff_hot` one draw of the model, `make logic` the logic testbench and reset test, `make flow` the logic through OpenROAD, `make datasheet` the datasheet's tables and plots from the last whole sign-off, `make layout` draws the CDAC into `build/layout/cdac.gds`, `make rules` measures LU.b and the wide-metal spacing on it with our own script, and `make signoff` runs the whole sign-off.
+Other targets: `make sim BENCH=comparator CORNER=ss_cold` runs one bench at one corner, `make model CORNER=ff_hot` two draws of the model (signoff takes no single draw, so read the first), `make sine` the transistor sine at every corner and crossing (about half an hour of CPU each, `make -k -j4 sine` runs four at once), `make dnl-bound` the 100-draw array Monte Carlo and its DNL bound, `make logic` the logic testbench and reset test, `make flow` the logic through OpenROAD, `make datasheet` the datasheet's tables and plots from the last whole sign-off, `make layout` draws the CDAC into `build/layout/cdac.gds`, `make rules` measures LU.b and the wide-metal spacing on it with our own script, and `make signoff` runs the whole sign-off.
 
 ## Sign-off
 
@@ -68,7 +68,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `sar_adc.spice` |
 | layout/ | `cdac.py`, the klayout.db script that draws the CDAC, its plot and our own rule check |
-| benches/ | ngspice decks, the `dc16`, model, logic and flow bench scripts, the Icarus testbenches, and the configurations of the crossings, mismatch and characterisation records, kept out of CI |
+| benches/ | ngspice decks, the `dc16`, `convert`, `sine`, model, logic and flow bench scripts, the generator of the `dac_settling` deck, the Icarus testbenches, and the configurations of the crossings, mismatch and characterisation records, kept out of CI |
 | model/ | `sar_model.py`, the behavioural model of the converter |
 | rtl/ | `sar_logic.sv` and the co-simulation wrapper |
 | flow/ | the OpenROAD-flow-scripts set-up and constraints of the logic |
