@@ -1,11 +1,12 @@
 * noise: comparator and sampled kT/C, estimates from .noise
 .param vcmin=0.43 vinp=0.5 atten=0.83 units=32
 
-* comparator, an integrate-and-dump estimate
-* The pair integrates its differential current on the first-stage nodes until the NMOS
-* latch takes over, so its input noise density is weighted by sinc^2 over that window. The
-* block's own tail and input pair, with drains held where they are halfway through the
-* window, give the density. The window is timed on the whole comparator below.
+* comparator
+* The pair integrates its differential current on the drains until the latch takes over, so
+* its input density is weighted by sinc^2 over that window. The block's own tail and pair, with
+* drains held where they sit halfway through the window, give the density. The whole comparator
+* below times the window and gives the gains that refer the drains' and the latch's reset kT/C,
+* and the latch's own noise, to the input.
 vcmin cin 0 {vcmin}
 vdiff cip cin dc 0.5m ac 1
 xpair vdda 0 cip cin pairp pairn comparator_input
@@ -76,23 +77,53 @@ meas tran t_latch when latch_common=$&threshold rise=1
 let window_ps = (t_latch - t_tail)*1e12
 print window_ps
 
-* comparator
+* gains from the 0.5 mV input to the drains at their peak, and to the latch where it regenerates
+let drain_difference = abs(v(xwindow.dp) - v(xwindow.dn))
+let latch_difference = abs(v(xwindow.latp) - v(xwindow.latn))
+meas tran drain_peak max drain_difference from=$&t_tail to=$&t_latch
+meas tran latch_start find latch_difference at=$&t_latch
+let drain_gain = drain_peak/0.5m
+let latch_gain = latch_start/0.5m
+print drain_gain latch_gain
+
+* comparator input pair
 noise v(sensep,sensen) vdiff dec 20 1k 1t
 setplot noise1
 let x = pi*frequency*tran1.window_ps*1e-12
 let weight = (sin(x)/x)^2
 let variance = integ(weight*inoise_spectrum^2)
-let comparator_noise_mv = 1e3*sqrt(variance[length(variance) - 1])
+let pair_noise_mv = 1e3*sqrt(variance[length(variance) - 1])
+
+* reset kT/C of the drains and latch nodes, held by their reset devices at the operating point
+noise v(xwindow.dp,xwindow.dn) vdiff dec 20 1k 1t
+setplot noise4
+let drain_reset_mv = 1e3*onoise_total
+noise v(xwindow.latp,xwindow.latn) vdiff dec 20 1k 1t
+setplot noise6
+let latch_reset_mv = 1e3*onoise_total
 
 * sampled kT/C
 noise v(qp,qn) vdiff dec 20 1k 1t
-setplot noise4
+setplot noise8
 let ktc_noise_mv = 1e3*onoise_total
 let ideal_mv = 1e3*sqrt(2*38*op1.kt/(1024*152e-15))
 print ideal_mv
 
+* comparator total and the latch's share
+* The latch's devices add about their nodes' kT/C again as they regenerate, so the latch
+* counts its reset twice.
+let pair_noise_mv = noise1.pair_noise_mv
+let drain_reset_mv = noise4.drain_reset_mv
+let latch_reset_mv = noise6.latch_reset_mv
+let integration_reset_mv = drain_reset_mv/tran1.drain_gain
+let latch_noise_mv = sqrt(2)*latch_reset_mv/tran1.latch_gain
+let comparator_noise_mv = sqrt(pair_noise_mv^2 + integration_reset_mv^2 + latch_noise_mv^2)
+let latch_share = latch_noise_mv^2/comparator_noise_mv^2
+let reset_share = integration_reset_mv^2/comparator_noise_mv^2
+print drain_reset_mv latch_reset_mv
+print pair_noise_mv integration_reset_mv latch_noise_mv latch_share reset_share
+
 * input-referred total
-let comparator_noise_mv = noise1.comparator_noise_mv
 let input_noise_mv = sqrt((comparator_noise_mv/atten)^2 + ktc_noise_mv^2)
 print comparator_noise_mv ktc_noise_mv input_noise_mv
 .endc

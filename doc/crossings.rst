@@ -90,11 +90,68 @@ integration capacitors, the design as committed with this record.
 The ideal codes are 997, 25, 671 and 490. Every block works at every crossing and every row the
 specification sets is met there, so no crossing needed a mend or a row of its own.
 
-Two figures are worth a note. At ss, -40 C and 1.32 V the converter gains about 0.3 %, so the +0.95 FS
-point reads 1000. We take it to be the residue of the comparator's kick cancellation, whose charge scales with
-VDDA while the pair's kick does not. The ``kickback`` bench gives -0.74 mV of code-dependent kick there
-(``signoff sim signoff/adc.toml kickback --corner ss_cold --at vdd=1.32``), against -0.55 mV at ss_cold
-and 0.09 mV at ff_hot in CI. It is a gain error, which the endpoint fit of ``dc_error`` removes and the
-untrimmed ``conversion`` row allows. The gate-to-bulk figure of 2.24 V is the boosted gate over the
+One figure is worth a note. The gate-to-bulk figure of 2.24 V is the boosted gate over the
 grounded bulk of the switch fingers while they conduct, when the oxide sees the gate-to-channel voltage
 instead (1.55 V at most). The design review gives the ratings that each pair is held to.
+
+Kick at the decision
+--------------------
+
+As the strobe turns the comparator's tail on, the input pair lifts both tops. Near the ends of the
+code range one array's plates sit on PMOS drivers and the other's on NMOS drivers, so part of that
+common-mode kick reaches the decision as a differential one that follows the code, which is a gain
+error. The ``kickback`` bench measures it where it counts. It holds the arrays at code 1023 and at
+code 0, sets the tops apart after they are released with a step through a 5 x 5 um capacitor, and
+finds the comparator's flip point (the top difference just before the strobe at which the latch
+flips) in 11 bisection steps, to about 10 uV. The figure kick_code_mv is half the flip point at
+code 0 less the one at code 1023, and the row kickback_code holds it within 1 mV.
+
+Read at the decision, the earlier cancellation (a copy of clkb through 24 fF to each top) left
+1.04 mV at ss, -40 C and 1.32 V. Runs of the same deck on a copy of the comparator without any
+cancellation give the pair's own kick as 0.55 mV at ss_cold and 3.05 mV at 1.32 V, so the capacitor
+took off 0.92 and 4.09 mV there. Both grow far faster than VDDA, because a faster decision sees
+more of the kick before the drivers pull the tops back. The capacitor was too large, and the share of
+the pair's kick that it should cancel still ran from 0.59 to 1.08 over the corners. The comparator now
+cancels with a smaller copy of its own input pair (11 um against 24 um, at the same 0.5 um length) that
+runs the pair's transition backwards on the same edge: its drains and source sit at VDDA in reset,
+and on the strobe the drains fall with the clkb copy and the source runs down through the copy to a
+threshold above the tops. Its charge follows supply, threshold and temperature as the pair's does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - kick_code_mv, replica
+   * - tt
+     - 0.078
+   * - ss_cold
+     - 0.109
+   * - ff_hot
+     - 0.048
+   * - ss, -40 C, 1.32 V
+     - 0.099
+   * - ff, 85 C, 1.08 V
+     - -0.009
+   * - ss MOS, fast passives
+     - 0.116
+   * - ff MOS, slow passives
+     - 0.035
+
+The corners come from ``signoff sim signoff/adc.toml kickback --corner CORNER``, the supply crossings
+from the same with ``--at vdd=...``, and the passive crossings from ``signoff sim
+benches/crossings.toml kickback --corner ...``, all on the extracted CDAC with its drivers as resized
+for settling at the strobe. The replica leaves the ss_cold decision at 2.55 ns (2.52 ns before) and
+the offset's sigma at ff_hot at 2.9 mV.
+
+At ss, -40 C and 1.32 V the +0.95 FS point of ``convert`` read 1000 in the table above, where the
+transistors' transfer gives 997.9, so about 2 codes of gain. The 1.04 mV kick is 0.64 LSB at the top
+nodes and explains only a third of that. The rest was the DAC itself: the LSB sub-array's plates had
+not settled when the comparator decided, and the late trials fell wherever the comparator's small
+common-mode-dependent offset tipped them (the design review's finding on DAC settling at ss_cold).
+The drivers have since been sized for settling at the strobe, and the Vcm generator changed in the
+same step. With both, ``convert`` at this crossing reads 998 right after reset and 998 in steady
+running, which is the code that tt gives (``signoff sim signoff/adc.toml convert --corner ss_cold
+--at vdd=1.32``, worst code error 0.6 LSB). With the earlier capacitor cancellation put back on a
+copy of the comparator it reads 998 and 998 as well, so the remaining 1.04 mV of kick moved no code
+there, and the two codes came from the DAC's settling and vcm. These runs do not separate the
+drivers from the Vcm generator.

@@ -30,14 +30,15 @@ xintp dp vss cap_cmim w=5u l=5u
 xintn dn vss cap_cmim w=5u l=5u
 
 * kickback cancellation
-* As the strobe turns the tail on, the pair lifts both tops by about 15 mV. The two arrays' bottom
-* plates sit on PMOS drivers on one side and NMOS drivers on the other, so part of that common-mode
-* kick arrives as a code-dependent differential one just as the pair decides, which showed up as a
-* 0.3 % gain loss. A copy of clkb falls on the same edge and pulls each top down through 24 fF.
+* The tail turning on lifts both tops, and the arrays' PMOS and NMOS plate drivers turn part of that
+* into a differential kick that follows the code. A smaller copy of the pair runs the pair's own
+* transition backwards on the same edge (drains and source fall from VDDA, the source to a threshold
+* above the tops), so its charge follows supply, threshold and temperature as the pair's kick does.
 xkickp kick clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkickn kick clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xkickcp inp kick cap_cmim w=4u l=4u
-xkickcn inn kick cap_cmim w=4u l=4u
+xkickpre kicktail clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkickrp kick inp kicktail vdda sg13_lv_pmos w=11u l=0.5u ng=5 as=2.42p ad=2.42p ps=15.4u pd=15.4u
+xkickrn kick inn kicktail vdda sg13_lv_pmos w=11u l=0.5u ng=5 as=2.42p ad=2.42p ps=15.4u pd=15.4u
 
 * cross-coupled pmos
 xlpp latp latn dn vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

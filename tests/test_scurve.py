@@ -1,0 +1,190 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from deck_runner import run_deck
+from scipy.special import ndtr
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import scurve  # noqa: E402
+
+LEVELS = np.array(scurve.LEVELS_MV)
+
+
+def expected_counts(mu, sigma, totals=10000, levels=LEVELS):
+    return np.round(totals * ndtr((levels - mu) / sigma)).astype(int), np.full(len(levels), totals)
+
+
+# probit fit
+
+@pytest.mark.parametrize("sigma", [0.3, 0.6])
+def test_fit_recovers_a_known_curve(sigma):
+    ones, totals = expected_counts(0.05, sigma)
+    mu, fitted = scurve.fit_scurve(LEVELS, ones, totals)
+    assert fitted == pytest.approx(sigma, rel=0.02)
+    assert mu == pytest.approx(0.05, abs=0.01)
+
+
+def test_fit_of_drawn_decisions_is_within_its_sampling_error():
+    rng = np.random.default_rng(5)
+    ones = rng.binomial(scurve.DECISIONS, ndtr((LEVELS + 0.1) / 0.35))
+    mu, sigma = scurve.fit_scurve(LEVELS, ones, [scurve.DECISIONS] * len(LEVELS))
+    assert sigma == pytest.approx(0.35, rel=0.15)
+    assert mu == pytest.approx(-0.1, abs=0.05)
+
+
+def test_fit_does_not_depend_on_the_order_of_the_levels():
+    ones, totals = expected_counts(-0.02, 0.4)
+    forward = scurve.fit_scurve(LEVELS, ones, totals)
+    backward = scurve.fit_scurve(LEVELS[::-1], ones[::-1], totals[::-1])
+    assert backward == pytest.approx(forward, rel=1e-6, abs=1e-9)
+
+
+def test_fit_refuses_a_falling_curve():
+    ones, totals = expected_counts(0.0, 0.3)
+    with pytest.raises(ValueError, match="rise"):
+        scurve.fit_scurve(LEVELS, ones[::-1], totals)
+
+
+@pytest.mark.parametrize("levels, ones, totals", [
+    ([0.0, 0.1, 0.2], [1, 2, 301], [300, 300, 300]),
+    ([0.0, 0.1, 0.2], [1, -2, 3], [300, 300, 300]),
+    ([0.0, 0.1], [10, 200], [300, 300]),
+    ([0.0, 0.1, 0.2], [10, 200], [300, 300, 300]),
+    ([0.0, float("nan"), 0.2], [10, 150, 290], [300, 300, 300]),
+    ([0.0, 0.1, 0.2], [0, 0, 0], [300, 300, 300]),
+    ([0.0, 0.1, 0.2], [300, 300, 300], [300, 300, 300]),
+])
+def test_fit_refuses_garbled_counts(levels, ones, totals):
+    with pytest.raises(ValueError):
+        scurve.fit_scurve(levels, ones, totals)
+
+
+# decisions read from a log
+
+def decision_log(values):
+    return "".join(f"decision {index} {value}\n" for index, value in enumerate(values))
+
+
+def test_decisions_follow_the_latch_sign():
+    log = "noise\n" + decision_log([1.3, -1.3, 1.2, 1.31])
+    assert scurve.read_decisions(log, 4, 1.32).tolist() == [1, 0, 1, 1]
+
+
+@pytest.mark.parametrize("log", [
+    decision_log([1.3, -1.3, 1.2]),
+    decision_log([1.3, -1.3, 0.1, 1.3]),
+    decision_log([1.3, -1.3, 1.2, 1.3]).replace("decision 2 1.2", "decision 2 "),
+    decision_log([1.3, -1.3, 1.2, 1.3]).replace("decision 2 1.2", "decision 2 x1.2"),
+    decision_log([1.3, -1.3, 1.2, 1.3]) + "decision 1 1.3\n",
+])
+def test_missing_undecided_or_garbled_decisions_fail(log):
+    with pytest.raises(ValueError):
+        scurve.read_decisions(log, 4, 1.32)
+
+
+# source sizes
+
+def test_held_sequence_gives_the_density_over_an_integration_window():
+    density, window = 4e-17, 440e-12
+    sigma = scurve.source_sigma(density)
+    steps = round(window / scurve.SAMPLE_TIME)
+    rng = np.random.default_rng(2)
+    means = rng.normal(0.0, sigma, (20000, steps)).mean(axis=1)
+    assert means.std() == pytest.approx(math.sqrt(density / (2 * window)), rel=0.03)
+
+
+@pytest.mark.parametrize("density, step", [(-1e-17, 1e-11), (float("nan"), 1e-11), (1e-17, 0.0)])
+def test_bad_density_fails(density, step):
+    with pytest.raises(ValueError):
+        scurve.source_sigma(density, step)
+
+
+def test_trrandom_holds_the_sized_density(tmp_path):
+    """ngspice's seeded trrandom, averaged over a window, against the integrate-and-dump figure."""
+    density, window, count = 4e-17, 400e-12, 150
+    sigma = scurve.source_sigma(density)
+    lines = [f"vn n 0 dc 0 trrandom(2 {scurve.SAMPLE_TIME:g} {scurve.SAMPLE_TIME / 3:g} {sigma:g} 0)",
+             "rn n 0 1k", ".option seed=3", ".control", "setseed 3",
+             f"tran {scurve.SAMPLE_TIME / 2:g} {count * window:g}"]
+    for index in range(count):
+        lines.append(f"meas tran w{index} avg v(n) from={index * window:g} to={(index + 1) * window:g}")
+        lines.append(f"print w{index}")
+    text = "trrandom sizing\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    code, figures = run_deck(tmp_path, text, timeout=120)
+    assert code == 0
+    means = np.array([figures[f"w{index}"] for index in range(count)])
+    expected = math.sqrt(density / (2 * window))
+    assert means.std() == pytest.approx(expected, rel=0.2)
+
+
+# noisy copy of the comparator
+
+COMPARATOR = (ROOT / "spice" / "comparator.spice").read_text()
+
+
+def test_every_listed_device_gets_its_own_source():
+    text = scurve.noisy_netlist(COMPARATOR)
+    sources = [line for line in text.split("\n") if line.startswith("vnoise_")]
+    named = {line.split()[0].removeprefix("vnoise_") for line in sources}
+    listed = {name for group in list(scurve.GATE_SOURCES.values()) + list(scurve.DRAIN_SOURCES.values())
+              for name in group}
+    assert named == listed
+    assert len(sources) == len(listed) + len(scurve.LATCH)
+    assert "xrdp dp_xrdp clkb vss vss" in text
+    assert "xinp dp inp_xinp tail vdda" in text
+    assert ".subckt comparator_noisy vdda vss inp inn clk outp outn" in text
+    assert "comparator_input_noisy" in text.split(".subckt comparator_noisy")[1]
+
+
+def test_a_comparator_without_a_listed_device_fails():
+    with pytest.raises(ValueError, match="xrlp"):
+        scurve.noisy_netlist(COMPARATOR.replace("xrlp ", "xrlq "))
+
+
+def sizing_logs(pair_gain=2.0):
+    logs = {"pair": f"onoise_spectrum = {pair_gain * 5e-9}\ninoise_spectrum = 5e-9\n"
+                    f"onoise_n.xpair.xinp.nsg13_lv_pmos = {pair_gain * 3e-9}\n"
+                    f"onoise_n.xpair.xinn.nsg13_lv_pmos = {pair_gain * 4e-9}\n",
+            "reset_drain": "onoise_n.xreset.xrdp.nsg13_lv_nmos = 5e-9\nonoise_n.xreset.xrdn.nsg13_lv_nmos = 6e-9\n",
+            "reset_latch": "onoise_n.xreset.xrlp.nsg13_lv_nmos = 7e-9\nonoise_n.xreset.xrln.nsg13_lv_nmos = 8e-9\n",
+            "latch": ""}
+    for index, name in enumerate(scurve.LATCH):
+        model = scurve.model(name)
+        logs["latch"] += (f"@n.xlatch.{name}.{model}[gm] = {1e-4 * (index + 1)}\n"
+                          f"onoise_n.xlatch.{name}.{model} = {2e-8 * (index + 1)}\n")
+    return logs
+
+
+def test_densities_refer_each_device_to_its_own_lead():
+    found = scurve.densities(sizing_logs())
+    assert found["xinp"] == pytest.approx(9e-18)
+    assert found["xinn"] == pytest.approx(16e-18)
+    assert found["xrdn"] == pytest.approx(36e-18)
+    assert found["xrln"] == pytest.approx(64e-18)
+    # 2e-8 V over 1 kohm of sense is 2e-11 A/rtHz, over 1e-4 S of gm is 2e-7 V/rtHz
+    assert all(found[name] == pytest.approx(4e-14) for name in scurve.LATCH)
+
+
+def test_densities_need_every_figure():
+    logs = sizing_logs()
+    logs["reset_latch"] = logs["reset_latch"].replace("xrln", "xrlx")
+    with pytest.raises(ValueError, match="xrln"):
+        scurve.densities(logs)
+    logs = sizing_logs()
+    logs["latch"] = logs["latch"].replace("[gm] = 0.0001", "[gm] = 0")
+    with pytest.raises(ValueError, match="transconductance"):
+        scurve.densities(logs)
+
+
+def test_source_groups_pick_their_devices():
+    names = {"xinp": 1, "xinn": 1, "xrdp": 1, "xlpp": 1}
+    assert scurve.chosen_sources("", names) == set(names)
+    assert scurve.chosen_sources("pair", names) == {"xinp", "xinn"}
+    assert scurve.chosen_sources("reset,latch", names) == set(scurve.GROUPS["reset"]) | set(scurve.LATCH)
+    with pytest.raises(ValueError, match="tail"):
+        scurve.chosen_sources("pair,tail", names)
