@@ -47,7 +47,7 @@ layout-png: layout
 
 # each block's shortest bench and one conversion at the crossings of the specification's ranges;
 # make -k -j4 crossings runs the four side by side, and each leaves its table in build/crossings/NAME/spec
-CROSS_BENCHES := comparator sampling vcm_loop noise first_trial convert
+CROSS_BENCHES := comparator sampling vcm_loop noise first_trial dac_settling kickback convert
 CROSS := signoff sim benches/crossings.toml $(CROSS_BENCHES) -j 2
 
 crossings: cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives

@@ -16,6 +16,9 @@ from blocks import sar_model  # noqa: E402
 POINTS = 16
 SPAN = 0.97  # of full scale, so the end points sit inside the range at every corner
 MEASURES = ("code", "lsbp_min", "lsbp_max", "lsbn_min", "lsbn_max", "top_min", "topn_min")
+# what the model's noiseless DC codes depend on; the bootstrap's resistance and the tracking delay
+# move only a moving input, and noise is left out
+MODEL_BLOCKS = ("cdac_weights", "offset", "kickback", "dac_settling")
 
 
 def inputs(vref, points=POINTS, span=SPAN):
@@ -92,7 +95,7 @@ def main():
 
     # the model's block decks share the pool with the sixteen points, at most DC16_JOBS runs at once
     with ThreadPoolExecutor(max(1, min(jobs, POINTS))) as pool:
-        logs = {name: pool.submit(blocks.run_deck, name, folder, header, netlist) for name in blocks.BLOCKS}
+        logs = {name: pool.submit(blocks.run_deck, name, folder, header, netlist) for name in MODEL_BLOCKS}
         points = [pool.submit(run_point, index, vd, folder, header, netlist) for index, vd in enumerate(volts)]
         results = [point.result() for point in points]
         figures = {name: blocks.read_measures(log.result(), blocks.BLOCKS[name]) for name, log in logs.items()}

@@ -77,14 +77,16 @@ meas tran t_latch when latch_common=$&threshold rise=1
 let window_ps = (t_latch - t_tail)*1e12
 print window_ps
 
-* gains from the 0.5 mV input to the drains at their peak, and to the latch where it regenerates
-let drain_difference = abs(v(xwindow.dp) - v(xwindow.dn))
-let latch_difference = abs(v(xwindow.latp) - v(xwindow.latn))
-meas tran drain_peak max drain_difference from=$&t_tail to=$&t_latch
-meas tran latch_start find latch_difference at=$&t_latch
-let drain_gain = drain_peak/0.5m
-let latch_gain = latch_start/0.5m
-print drain_gain latch_gain
+* gains from the input to the drains at their peak, and to the latch where it regenerates
+* Each is read as the change between +0.5 mV here and -0.5 mV in a second run after the noise
+* analyses, because in a mismatch draw the comparator's own offset of a few millivolts would swamp
+* a single 0.5 mV input. The drains' signed peak is the larger of their maximum and minimum.
+let drain_difference = v(xwindow.dp) - v(xwindow.dn)
+let latch_difference = v(xwindow.latp) - v(xwindow.latn)
+meas tran drain_high max drain_difference from=$&t_tail to=$&t_latch
+meas tran drain_low min drain_difference from=$&t_tail to=$&t_latch
+let drain_plus = drain_high*(abs(drain_high) ge abs(drain_low)) + drain_low*(abs(drain_high) lt abs(drain_low))
+meas tran latch_plus find latch_difference at=$&t_latch
 
 * comparator input pair
 noise v(sensep,sensen) vdiff dec 20 1k 1t
@@ -109,14 +111,28 @@ let ktc_noise_mv = 1e3*onoise_total
 let ideal_mv = 1e3*sqrt(2*38*op1.kt/(1024*152e-15))
 print ideal_mv
 
+* the same window with -0.5 mV at the input
+alter vdiff dc = -0.5m
+tran 2p 4n
+let drain_difference = v(xwindow.dp) - v(xwindow.dn)
+let latch_difference = v(xwindow.latp) - v(xwindow.latn)
+meas tran drain_high max drain_difference from=$&tran1.t_tail to=$&tran1.t_latch
+meas tran drain_low min drain_difference from=$&tran1.t_tail to=$&tran1.t_latch
+let drain_minus = drain_high*(abs(drain_high) ge abs(drain_low)) + drain_low*(abs(drain_high) lt abs(drain_low))
+meas tran latch_minus find latch_difference at=$&tran1.t_latch
+let drain_gain = abs(tran1.drain_plus - drain_minus)/1m
+let latch_gain = abs(tran1.latch_plus - latch_minus)/1m
+print drain_gain latch_gain
+
 * comparator total and the latch's share
 * The latch's devices add about their nodes' kT/C again as they regenerate, so the latch
 * counts its reset twice.
 let pair_noise_mv = noise1.pair_noise_mv
+let ktc_noise_mv = noise8.ktc_noise_mv
 let drain_reset_mv = noise4.drain_reset_mv
 let latch_reset_mv = noise6.latch_reset_mv
-let integration_reset_mv = drain_reset_mv/tran1.drain_gain
-let latch_noise_mv = sqrt(2)*latch_reset_mv/tran1.latch_gain
+let integration_reset_mv = drain_reset_mv/drain_gain
+let latch_noise_mv = sqrt(2)*latch_reset_mv/latch_gain
 let comparator_noise_mv = sqrt(pair_noise_mv^2 + integration_reset_mv^2 + latch_noise_mv^2)
 let latch_share = latch_noise_mv^2/comparator_noise_mv^2
 let reset_share = integration_reset_mv^2/comparator_noise_mv^2

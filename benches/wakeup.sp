@@ -2,12 +2,12 @@
 .include $ROOT/benches/adc_fixture.inc
 
 .param tclk=15.625n tedge=39.0625n vd=0.95
-.param trel1={tedge+0.5n} tpd2={trel1+2u}
+.param trel1={tedge+0.5n} tpd2={trel1+1.5u}
 .param trel2={tedge+(ceil((tpd2+0.3u-tedge)/tclk))*tclk-0.5n}
 .csparam trel1={trel1} tpd2={tpd2} trel2={trel2}
 
 * A long power-down leaves vcm, the tops and the LSB nodes discharged, so the run starts there. The
-* steady code is the last one flagged after 2 us of running, and the second power-down lasts 0.3 us.
+* steady code is the last one flagged after 1.5 us of running, and the second power-down lasts 0.3 us.
 .ic v(xadc.xcore.vcm)=0 v(xadc.xcore.topp)=0 v(xadc.xcore.topn)=0 v(xadc.xcore.xcdac.lsbp)=0 v(xadc.xcore.xcdac.lsbn)=0
 
 vinp vinp_src 0 {0.5+vd/2}

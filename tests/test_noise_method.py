@@ -13,11 +13,17 @@ LATCH_RESET_MV = 1e3 * math.sqrt(2 * KT / 10e-15)
 
 
 def bench_arithmetic():
-    """The bench's control lines from the comparator's pair to the total."""
+    """The bench's control lines from the comparator's pair to the total.
+
+    The second window run, which measures the gains, needs the whole comparator, so the known
+    circuit's preamble gives the gains and this takes them in its place."""
     text = BENCH.read_text()
     start = text.index("* comparator input pair\nnoise")
     end = text.index(".endc", start)
-    return text[start:end]
+    second = text.index("* the same window with -0.5 mV at the input", start)
+    total = text.index("* comparator total and the latch's share", second)
+    gains = "let drain_gain = tran1.drain_gain\nlet latch_gain = tran1.latch_gain\n"
+    return text[start:second] + gains + text[total:end]
 
 
 def run(tmp_path, preamble, arithmetic=None):
