@@ -116,14 +116,16 @@ def deck():
         "",
         "* top difference, for the bench only",
         "bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)",
-        ".save v(diff) v(xcore.cclk) v(xcore.topp) v(xcore.topn) " + " ".join(f"v(xcore.{net})" for net in gate_nets()),
+        ".save v(diff) v(strobe_l) v(xcore.topp) v(xcore.topn) " + " ".join(f"v(xcore.{net})" for net in gate_nets()),
         f".tran 50p {rising(END) + 1:.4f}n",
         "",
-        "* top difference as the strobe starts to rise, before its kick, and once settled two cycles later",
+        "* top difference as the logic's strobe starts to rise, and once settled two cycles later",
+        "* The comparator's kick cancellation moves the tops from the clock's first edge, so a reading taken",
+        "* on the comparator clock would count part of the kick as residue.",
     ]
     names = ["first_p"] + [f"step{9 - step}" for step in range(10)]
     for index, (name, cycle) in enumerate(zip(names, strobes)):
-        lines.append(f".meas tran vs_{name} find v(diff) when v(xcore.cclk)={{0.1*vdd}} rise={index + 1}")
+        lines.append(f".meas tran vs_{name} find v(diff) when v(strobe_l)={{0.1*vdd}} rise={index + 1}")
         lines.append(f".meas tran vf_{name} find v(diff) at={rising(cycle + FINAL):.4f}n")
     lines += [
         "",

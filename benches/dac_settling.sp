@@ -34,31 +34,33 @@ xcore vdda vddd vref 0 vinp vinn ibias clk rst_n pd
 
 * top difference, for the bench only
 bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)
-.save v(diff) v(xcore.cclk) v(xcore.topp) v(xcore.topn) v(xcore.pgp9) v(xcore.ngp9) v(xcore.pgn9) v(xcore.ngn9) v(xcore.pgp8) v(xcore.ngp8) v(xcore.pgn8) v(xcore.ngn8) v(xcore.pgp7) v(xcore.ngp7) v(xcore.pgn7) v(xcore.ngn7) v(xcore.pgp6) v(xcore.ngp6) v(xcore.pgn6) v(xcore.ngn6) v(xcore.pgp5) v(xcore.ngp5) v(xcore.pgn5) v(xcore.ngn5) v(xcore.gp4) v(xcore.gn4) v(xcore.gp3) v(xcore.gn3) v(xcore.gp2) v(xcore.gn2) v(xcore.gp1) v(xcore.gn1) v(xcore.gp0) v(xcore.gn0)
+.save v(diff) v(strobe_l) v(xcore.topp) v(xcore.topn) v(xcore.pgp9) v(xcore.ngp9) v(xcore.pgn9) v(xcore.ngn9) v(xcore.pgp8) v(xcore.ngp8) v(xcore.pgn8) v(xcore.ngn8) v(xcore.pgp7) v(xcore.ngp7) v(xcore.pgn7) v(xcore.ngn7) v(xcore.pgp6) v(xcore.ngp6) v(xcore.pgn6) v(xcore.ngn6) v(xcore.pgp5) v(xcore.ngp5) v(xcore.pgn5) v(xcore.ngn5) v(xcore.gp4) v(xcore.gn4) v(xcore.gp3) v(xcore.gn3) v(xcore.gp2) v(xcore.gn2) v(xcore.gp1) v(xcore.gn1) v(xcore.gp0) v(xcore.gn0)
 .tran 50p 704.1250n
 
-* top difference as the strobe starts to rise, before its kick, and once settled two cycles later
-.meas tran vs_first_p find v(diff) when v(xcore.cclk)={0.1*vdd} rise=1
+* top difference as the logic's strobe starts to rise, and once settled two cycles later
+* The comparator's kick cancellation moves the tops from the clock's first edge, so a reading taken
+* on the comparator clock would count part of the kick as residue.
+.meas tran vs_first_p find v(diff) when v(strobe_l)={0.1*vdd} rise=1
 .meas tran vf_first_p find v(diff) at=140.6250n
-.meas tran vs_step9 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=2
+.meas tran vs_step9 find v(diff) when v(strobe_l)={0.1*vdd} rise=2
 .meas tran vf_step9 find v(diff) at=265.6250n
-.meas tran vs_step8 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=3
+.meas tran vs_step8 find v(diff) when v(strobe_l)={0.1*vdd} rise=3
 .meas tran vf_step8 find v(diff) at=312.5000n
-.meas tran vs_step7 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=4
+.meas tran vs_step7 find v(diff) when v(strobe_l)={0.1*vdd} rise=4
 .meas tran vf_step7 find v(diff) at=359.3750n
-.meas tran vs_step6 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=5
+.meas tran vs_step6 find v(diff) when v(strobe_l)={0.1*vdd} rise=5
 .meas tran vf_step6 find v(diff) at=406.2500n
-.meas tran vs_step5 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=6
+.meas tran vs_step5 find v(diff) when v(strobe_l)={0.1*vdd} rise=6
 .meas tran vf_step5 find v(diff) at=453.1250n
-.meas tran vs_step4 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=7
+.meas tran vs_step4 find v(diff) when v(strobe_l)={0.1*vdd} rise=7
 .meas tran vf_step4 find v(diff) at=500.0000n
-.meas tran vs_step3 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=8
+.meas tran vs_step3 find v(diff) when v(strobe_l)={0.1*vdd} rise=8
 .meas tran vf_step3 find v(diff) at=546.8750n
-.meas tran vs_step2 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=9
+.meas tran vs_step2 find v(diff) when v(strobe_l)={0.1*vdd} rise=9
 .meas tran vf_step2 find v(diff) at=593.7500n
-.meas tran vs_step1 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=10
+.meas tran vs_step1 find v(diff) when v(strobe_l)={0.1*vdd} rise=10
 .meas tran vf_step1 find v(diff) at=640.6250n
-.meas tran vs_step0 find v(diff) when v(xcore.cclk)={0.1*vdd} rise=11
+.meas tran vs_step0 find v(diff) when v(strobe_l)={0.1*vdd} rise=11
 .meas tran vf_step0 find v(diff) at=687.5000n
 
 * top difference per LSB, from the settled codes 512 and 256 of frame N
