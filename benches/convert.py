@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
+import dc16  # noqa: E402
 from blocks import sar_model  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "convert.sp"
@@ -48,7 +49,7 @@ def main():
 
     with ThreadPoolExecutor(2) as pool:
         run = pool.submit(blocks.run_deck, "convert", folder, header, netlist)
-        figures = blocks.run_blocks(folder, header, netlist, names=("cdac_weights", "offset", "kickback", "dac_settling"), jobs=1)
+        figures = blocks.run_blocks(folder, header, netlist, names=dc16.MODEL_BLOCKS, jobs=1)
         log = run.result()
     measured = blocks.read_measures(log, codes_names + FIGURES)
 

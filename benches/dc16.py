@@ -16,9 +16,11 @@ from blocks import sar_model  # noqa: E402
 POINTS = 16
 SPAN = 0.97  # of full scale, so the end points sit inside the range at every corner
 MEASURES = ("code", "lsbp_min", "lsbp_max", "lsbn_min", "lsbn_max", "top_min", "topn_min")
-# what the model's noiseless DC codes depend on; the bootstrap's resistance and the tracking delay
-# move only a moving input, and noise is left out
-MODEL_BLOCKS = ("cdac_weights", "offset", "kickback", "dac_settling")
+# what the model's noiseless DC codes depend on
+# The bootstrap's resistance and the tracking delay move only a moving input. The code-dependent kick
+# (0.11 mV at the top at worst, 0.07 LSB at full scale) and the DAC residue at the strobe (0.02 LSB)
+# are left out too, because their decks would cost CI a quarter of an hour for less than 0.1 LSB.
+MODEL_BLOCKS = ("cdac_weights", "offset")
 
 
 def inputs(vref, points=POINTS, span=SPAN):

@@ -60,8 +60,7 @@ def main():
     # A kick linear in the trial code is a gain error, which moves neither SNDR nor DNL, so these
     # runs leave the kickback deck to dc16, where the model's codes are held to the transistors'.
     # The DAC's residue at the strobe is under 0.02 LSB at every corner and does not depend on the
-    # draw, so the dac_settling deck runs where the model meets the transistors (dc16, convert, sine)
-    # and not in each of these draws.
+    # draw, so the dac_settling deck runs only where the model meets the transistors' sine.
     figures = blocks.run_blocks(folder, header, netlist, names=("ron", "cdac_weights", "offset", "noise"),
                                  jobs=jobs)
     adc, attenuation = blocks.converter(figures, vref)

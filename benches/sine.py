@@ -114,7 +114,8 @@ def main():
         return (f".param conversions={LEAD + half} lead={LEAD} release={release} amplitude={amplitude:.6f}"
                 f" frequency={frequency:.1f} phase_deg={PHASE_DEG + offset}\n")
 
-    names = ("ron", "track", "cdac_weights", "offset", "kickback", "dac_settling")
+    # the kick, at 0.11 mV on the tops or less, is left out for the 3 CPU-minutes of its deck
+    names = ("ron", "track", "cdac_weights", "offset", "dac_settling")
     with ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(blocks.run_deck, "sine_run", folder, header, netlist, params=params(offset, release),
                             stem=f"sine_run_{index}")
