@@ -140,6 +140,40 @@ The DC error row counts the quantization of its two end points, so a perfect qua
 budget that the code-level rows absorb, because a static offset shifts every code alike and the
 endpoint fit removes it. It is recorded with three attempts in ``doc/failures.rst``.
 
+Conversion on transistors
+-------------------------
+
+The specification's linearity and SNDR rows come from the model. Three benches hold the whole converter
+on transistors (logic co-simulated, CDAC extracted) to the same figures, so that the model is checked
+where it matters.
+
+``dc16`` is the specification's measure: 16 DC inputs, each a separate run of two conversions after
+reset. It shows the static transfer and the model's agreement with it, but not what happens after the
+first microsecond or with an input that moves, because every run stops after its first flagged code.
+
+``convert`` converts seven DC points. The first four follow reset with the input moving by up to 1.9 V
+from frame to frame, and +-0.95 FS and mid-scale are read again after 1.25 us of running, where they
+are held to the model's codes (steady_agreement) and to the first codes after reset (steady_shift).
+
+``sine`` converts a coherent -0.5 dBFS sine at 1.875 MHz in two runs side by side. Each converts four
+flagged frames after reset and then 16 frames of the record, and the second run's tone starts half a
+turn later, so the two halves make one coherent record of 32 conversions after 1.25 us of running.
+The first run then powers down for 0.3 us and converts four more frames after the release. Every
+flagged code after reset or the release is compared with the code that the record holds for the same
+phase of the tone, and the model converts the same held input at the same instants for its SNDR. CI
+runs it at ss_cold, where the review found the converter worst, and ``make sine`` at the other corners
+and the crossings (sine record, below).
+
+SINE_TABLE
+
+The transistor SNDR comes from 32 codes, so it carries the spread of a short record (the model's ideal
+converter gives 60.6 to 63.9 dB on 32 points of this tone, depending on its phase, against 61.5 dB
+for a long record). The model's SNDR in the table of characteristics uses 2^16 points.
+
+The vcm at the sampling instants moves by SINE_VCM mV over the record (row vcm_movement), against a
+budget of 8 mV peak to peak. The codes follow vcm by about 0.05 LSB/mV near full scale, so 4 mV either
+side of its mean costs under 0.25 LSB there.
+
 Conversion timing
 -----------------
 
@@ -164,7 +198,7 @@ Power-down and wake-up
 
 PD high forces the idle state at once, even with the clock stopped. The top-plate switches stay closed,
 every bottom plate goes to VSS, the bootstraps and the comparator clock stop, and the Vcm generator's
-divider and OTA are switched off. RST_N low does the same. On release, two clock edges pass the
+divider and OTA are switched off while an NMOS holds vcm at VSS. RST_N low does the same. On release, two clock edges pass the
 synchronizer and a frame starts at the next edge. That first frame is a warm-up. It converts but raises
 no DRDY and leaves DOUT alone, because its code can be wrong while vcm recovers. The second frame raises
 DRDY about 0.53 us after the release (wake-up row above, transistors with the extracted CDAC).
@@ -185,8 +219,8 @@ every corner.
 
 .. image:: wakeup.png
 
-Wake-up does not depend on how long the macro slept, because vcm collapses within 0.3 us of PD and
-every release is in effect a start from discharge. It is set by the logic's latency (two synchronizer
+Wake-up does not depend on how long the macro slept, because vcm is held at VSS in power-down and
+every release is a start from discharge. It is set by the logic's latency (two synchronizer
 edges, the warm-up frame and one frame), so a release just before a rising edge is one clock faster.
 
 Plots
@@ -211,8 +245,9 @@ The drawn CDAC (``make layout-png``):
 .. image:: cdac_layout.png
 
 The spectrum, linearity and DC error plots are made by ``doc/plots.py`` (``make datasheet``) from the run
-folder of ``signoff run signoff/adc.toml`` in the clean-clone CI run of commit 93368b7. The wake-up plot
-is made by ``benches/characterise.py`` in ``make -j3 characterise``.
+folder of ``signoff run signoff/adc.toml`` in the clean-clone CI run of commit cecbc74. The wake-up plot
+is made by ``benches/characterise.py`` in ``make -j3 characterise``, on the design before the bit drivers, the
+Vcm generator and the kick cancellation changed, and was not made again.
 
 Area
 ----
@@ -228,7 +263,7 @@ Area
      - drawn (``layout/cdac.py``, ``make layout``)
    * - SAR logic, standard cells
      - 3 302
-     - placed and routed (``flow/``, ``logic_flow`` in the clean-clone CI run of commit 93368b7), cell area; the core is 80.6 x 79.4 um
+     - placed and routed (``flow/``, ``logic_flow`` in the clean-clone CI run of commit cecbc74), cell area; the core is 80.6 x 79.4 um
    * - Reference decap, 20 pF
      - 14 000
      - estimate, eight 41 x 41 um cap_cmim
@@ -262,30 +297,39 @@ Run on every landing by ``.ci/run`` in a clean clone:
 - ``signoff run signoff/cdac.toml``: DRC, LVS and extraction of the drawn CDAC, its bridge row at three
   corners and its unit mismatch over 8 draws a corner.
 - ``signoff run signoff/adc.toml``: every row in the table above at three corners, the model over 10
-  mismatch draws a corner, the logic testbench and reset test in Icarus, the OpenROAD flow of the logic,
-  and the four planted faults.
+  mismatch draws a corner and once on the nominal circuit, the transistor sine at ss_cold, the logic
+  testbench and reset test in Icarus, the OpenROAD flow of the logic, and the four planted faults.
 - ``make rules``: our own measurement of the latch-up tie distance and the wide-metal spacing on the
   drawn CDAC.
 
-Run once outside CI, each recorded with its command: the crossings of supply, temperature and passives
-(``doc/crossings.rst``), mismatch of the comparator, the array and ``dc16`` (``doc/mismatch.rst``), and
-the power-down and wake-up characterisation above (``make characterise``).
+Run once outside CI, each recorded with its command: the transistor sine at tt, ff_hot and the four
+crossings (``make sine``, above), the crossings of supply, temperature and passives
+(``doc/crossings.rst``), mismatch of the comparator, the array, its 100-draw DNL bound and ``dc16``
+(``doc/mismatch.rst``), the comparator's transient S-curve (``make scurve``, ``doc/noise.rst``) and the
+power-down and wake-up characterisation above (``make characterise``). The characterisation and
+``make dc16-mismatch`` were made on the design before the bit drivers, the Vcm generator and the
+comparator's kick cancellation changed, and were not run again. The characterisation's wake-up times
+were set by the logic's latency, which did not change.
 
 Not run, or not covered:
 
 - Only the CDAC and the logic are laid out, and they are not assembled into one macro. The other blocks'
-  wiring is estimated, and no full-macro DRC, LVS or extraction exists.
-- SNDR, DNL, INL and missing codes come from the model, not from transistor-level conversions of a sine
-  or a ramp. The model and the transistors are compared at 16 DC inputs at every corner (model
-  agreement row).
-- The model leaves out the top-switch leakage during the first trial (``first_trial`` bench), the
-  reference and DAC settling residue, and the strobe kick in its SNDR and histogram runs (a kick linear
-  in the code is a gain error). The ``dc16`` comparison includes the kick.
-- Noise is an estimate from ``.noise``. Transient runs are noiseless, so the transistor codes carry no
-  noise.
+  wiring is estimated, and no full-macro DRC, LVS or extraction exists. The CDAC is extracted with
+  capacitance only, so its plate wiring's resistance is in no bench.
+- DNL, INL and missing codes come from the model. On transistors the converter is run at DC points and
+  on a 32-point sine, not on a ramp.
+- Noise is an estimate from ``.noise``, and transient runs are noiseless, so the transistor codes carry
+  no noise. The transient S-curve at ff_hot gives the comparator 0.61 mV rms against the estimate's
+  0.34 mV, which puts the input-referred noise near 0.74 mV, over the specification's 0.5 mV. The row
+  holds the estimate, which the specification names, and the S-curve's figure stays open in
+  ``signoff/pending``. With the S-curve's 0.61 mV in place of the estimate, one ff_hot draw of the model
+  gives 57.3 dB in place of 59.9 dB, still above the specification's 56 dB.
+- The model leaves out the top-switch leakage during the first trial (``first_trial`` bench) and the
+  strobe kick (0.11 mV on the tops at worst, 0.07 LSB at full scale). It takes the DAC residue at the
+  strobe (0.02 LSB or less) and the sampling network's measured delay only where it meets the
+  transistors' sine. It takes vcm at its steady value, so it does not follow the first frames after a
+  reset or a release.
 - The comparator offset budget is not met at ff_hot, and in ``make dc16-mismatch`` two of three draws
   had one input whose operating point failed (``doc/mismatch.rst``).
-- The logic's power is a vectorless estimate with OpenSTA's default activity. The glitch-free gating of
-  the comparator strobe is by construction (its enable changes while the clock is low) and is not
-  timed by OpenSTA.
+- The logic's power is a vectorless estimate with OpenSTA's default activity.
 - No ESD, pad ring, IR drop or electromigration analysis was made.

@@ -29,12 +29,12 @@ Findings
      - Power-down entered right after a +FS conversion pulls every plate low while the tops float, so the P tops go to -0.69 V and drag vcm below ground.
      - moderate
      - Idle (power-down or reset) closes the top switches at once, without a clock, and then pulls every plate to VSS.
-     - ``powerdown`` prints the top minimum on entering power-down and ``wakeup`` the vcm minimum in its short power-down. At ff_hot topp stayed above 0.023 V, and vcm fell no lower than 0.036 V while floating in power-down. Every flagged conversion after release was within 1 LSB. Closed.
+     - ``powerdown`` prints the top minimum on entering power-down and ``wakeup`` the vcm minimum in its short power-down. At ff_hot topp stayed above 0.023 V. vcm is now held at VSS in power-down (finding 27), so nothing floats there. Every flagged conversion after release was within 1 LSB. Closed.
    * - 4
      - Released just after a clock edge, only the third conversion after release can meet the 1 us wake-up limit.
      - moderate
-     - PD is synchronized by two flops on release, the OTA tail is 30 uA, and the wake-up row takes the first conversion from which every later one is within 1 LSB.
-     - ``wakeup`` releases a long power-down (vcm, tops and LSB nodes discharged) and a 0.3 us one, each 0.5 ns after and 0.5 ns before a rising edge. 0.53 us at every corner, the first flagged conversion after the warm-up frame. Closed.
+     - PD is synchronized by two flops on release, the OTA tail is 60 uA (30 uA until finding 27), and the wake-up row takes the first conversion from which every later one is within 1 LSB.
+     - ``wakeup`` releases a long power-down (vcm, tops and LSB nodes discharged) 0.5 ns after a rising edge and, after 1.5 us of running, a 0.3 us one 0.5 ns before an edge (``make characterise`` covers the other phases). 0.53 us at every corner in the clean-clone CI run of commit cecbc74, the first flagged conversion after the warm-up frame. Closed.
    * - 5
      - Short-L StrongARM cross-coupled pairs are below threshold at 1.08 V, ss_cold, so a 3 ns decision is at risk.
      - moderate
@@ -130,3 +130,71 @@ The logic was read against its reset test before the flow took it. The finding a
      - moderate
      - RST_N low sets the synchronizer as PD does, so the macro sleeps in reset and leaves it like a power-down. The separate reset synchronizer then released on the same edges and was removed.
      - ``logic`` runs the Icarus reset test: 84 cases of clock held at 0, 1, x or z, running, or stopped, with RST_N asserted at several phases and PD low, high or unknown, and every output read 2, 22 and 222 ns later. Before the fix 48 output bits were unknown; after it none (row logic_reset). The self-checking testbench (row logic_bench) found no failure in 141 697 checks. Closed.
+
+Review of the finished converter
+--------------------------------
+
+With every row of the specification met, the converter was read again as netlists, benches, model,
+layout and logic, and the findings were checked with runs of the project's own benches. Transistor
+figures below simulate the CDAC as extracted and the other blocks as schematics. Figures marked CI come
+from the clean-clone CI run of commit cecbc74, and the others from the runs named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - 18
+     - The model's transfer was floor(p) with p = (Vd/VREF + 1) 512, but each side switches 1023 LSB and the N array takes the complement, so the transistors follow floor(p - 0.5). The model read one code high at 8 of the 16 ``dc16`` inputs, all one way.
+     - serious
+     - The model's trial threshold carries the half LSB. The datasheet states the transistors' transfer, and ``dc16`` prints how many inputs differ from the model and the mean difference beside the worst one.
+     - ``tests/test_model.py`` converts inputs 0.01 LSB either side of p = k + 0.5 at both ends and mid-scale (12 of its tests fail on the old threshold). ``dc16`` in CI: model_code_difference 1, 0 and 1 code at tt, ss_cold and ff_hot, with 1, 0 and 1 of the 16 inputs differing and a mean difference of -0.06, 0 and -0.06 code. Closed.
+   * - 19
+     - The kickback row read the top difference 150 ps after the strobe. The kick that the decision sees was 1.04 mV at ss, -40 C, 1.32 V, over the project's 1 mV, because the cancelling step through 24 fF scaled with VDDA and the pair's kick did not.
+     - serious
+     - ``kickback`` now bisects the comparator's flip point with the arrays at codes 1023 and 0 (11 steps, about 10 uV) and reports half the difference. The capacitors were replaced by a smaller replica of the input pair that runs the pair's transition backwards on the same edge, so its charge follows supply, threshold and temperature (see the crossings record).
+     - ``kickback`` in CI: 0.078, 0.109 and 0.048 mV at tt, ss_cold and ff_hot. At ss, -40 C, 1.32 V it reads 0.099 mV, and ``convert`` there reads 998 for +0.95 FS both after reset and in steady running (``signoff sim signoff/adc.toml kickback --corner ss_cold --at vdd=1.32``). The rest of that crossing's two codes came from the DAC settling and vcm of finding 27. Closed.
+   * - 20
+     - The noise row's .noise covered the tail and the input pair only, and left out the latch and the reset kT/C of the integration capacitors.
+     - serious
+     - ``noise`` adds the reset kT/C of the drains and of the latch nodes and the latch's own noise, each referred to the input through the gain from the input to that node, with the method cited in the noise record. The gains are read between +0.5 mV and -0.5 mV, after a mismatch draw's offset swamped a single 0.5 mV input and gave one model draw 4 mV of noise in a local whole sign-off. The transient S-curve (``make scurve``, 2100 decisions with seeded noise sources sized from .noise) does not agree at ff_hot.
+     - ``noise`` in CI: 0.31, 0.19 and 0.41 mV at the input (comparator 0.25, 0.16 and 0.34 mV), latch share 29, 7 and 38 % at tt, ss_cold and ff_hot. The S-curve at ff_hot gives 0.61 mV at the comparator against the estimate's 0.34 mV, about 0.74 mV at the converter's input against the specification's 0.5 mV. Open, and listed in ``signoff/pending``: the comparator needs more gain before its latch, which goes with its redesign for offset.
+   * - 21
+     - Missing codes were counted on a ramp with comparator noise, and a code that the array skips still collected hits.
+     - serious
+     - Each draw counts missing codes on a noiseless ramp of the same draw. The noisy histogram still gives DNL and INL.
+     - A test makes the MSB transition 1.0 LSB short with 0.12 LSB of noise: the noisy ramp still hits the code, and the new count finds it missing. Row missing_codes in CI: 0 at every corner. Closed.
+   * - 22
+     - The DNL row's figure is the mean of ten per-draw 3-sigma estimates, not a bound.
+     - moderate
+     - ``make dnl-bound`` runs 100 draws of the extracted array at tt and bounds the pooled unit sigma (800 degrees of freedom) at 95 %.
+     - Unit sigma 0.0998 %, bound 0.1040 %, peak DNL at 3 sigma at the bound 0.445 LSB, inside 0.5 LSB, so the unit stays. Read directly from the same draws, the MSB transition's mean plus three times its own 95 % sigma bound is 0.503 LSB (mismatch record). Closed.
+   * - 23
+     - The strobe's clock gate (an and2 on the clock) was glitch-free by 0.53 ns at slow and 0.22 ns at fast on the routed netlist, and nothing timed it.
+     - moderate
+     - The flow's SDC finds the and2 in the fan-in of the strobe port and sets setup and hold data checks of its enable against the clock at the gate, so OpenSTA times it at both corners. ``logic_flow`` prints the slacks.
+     - Rows logic_gating_setup_slack and logic_gating_hold_slack in CI: 7.22 ns of setup slack (slow) and 0.22 ns of hold slack (fast). Closed.
+   * - 24
+     - ``make model CORNER=...`` failed, because signoff takes no single mismatch draw.
+     - moderate
+     - The target runs two draws and the first is the one to read.
+     - README targets run once for this record: ``make convert``, ``make test``, ``make sim BENCH=comparator CORNER=ss_cold``, ``make model CORNER=ff_hot``, ``make logic``, ``make flow``, ``make layout``, ``make layout-png``, ``make rules`` and ``make datasheet`` ran, and ``make signoff`` as the CI run. ``make sine`` ran at tt and ff_hot only, ``make crossings`` was started and stopped for CPU time, and ``make characterise`` and ``make dc16-mismatch`` were not run again on this design. Closed.
+   * - 25
+     - The CDAC's plate wiring has 108 to 135 ohm from each driver to its units, mostly single-cut vias, and only capacitance is extracted.
+     - minor
+     - Not done. The drivers grew (b9 to 16 um), which makes the wiring's share larger, but the ``dac_settling`` residue on the capacitance-only extraction is 0.02 LSB or less.
+     - Open: double cuts on the plate drops and one settling run on an rc extraction.
+   * - 26
+     - The LSB node's row has about 0.02 LSB left at ff_hot, so a route or fill over the LSB rows at the macro's assembly would use it up.
+     - minor
+     - For the macro's assembly, which keeps routing and fill off the LSB sub-array and the bridge.
+     - Open until the macro is assembled and its extraction reruns bridge_parasitic.
+   * - 27
+     - At ss_cold the LSB sub-array's plates had not settled at the strobe, because its inverters were sized at half the MSB drivers' widths. Codes then followed the comparator's common mode, which moved with vcm over about 1 us after reset or a release, and vcm floated in power-down. A sine converted on transistors lost about 2 dB to a third harmonic, and the first four flagged codes after reset were off by up to 7 LSB.
+     - serious
+     - Every LSB inverter has the width of the MSB driver with the same units, the MSB drivers doubled (b9 16 um PMOS and 6 um NMOS), and the lift driver to 16 um so that it still leads the bits. An NMOS holds vcm at VSS in power-down, and the Vcm OTA's tail went from 30 to 60 uA, because the tops bring each frame's vcm error back at tracking and 30 uA removed only 60 % of it. See the design failures.
+     - ``dac_settling`` (each trial clearing the bit above, strobed as in a conversion; project row of 0.1 LSB from the plan's 0.1 mV rms settling budget) in CI: 0.015, 0.011 and 0.021 LSB at tt, ss_cold and ff_hot, with the gates of the cleared and the set bit within 0.1 ns of each other at every step. ``sine`` in CI at ss_cold: 61.2 dB against the model's 60.9 dB for the same samples, the first flagged codes within 1 LSB of their twins in steady running after reset and equal to them after a release, and vcm moving 5.8 mV over the record. The other corners and the crossings are in the sine record (``make sine``). ``convert`` reads +-0.95 FS and mid-scale after 1.25 us of running against the model (rows steady_shift and steady_agreement): at every corner the codes equal the model's and the first codes after reset. ``wakeup`` takes its steady code after 1.5 us of running: 0.53 us at every corner with no flagged code more than 1 LSB off. Closed.

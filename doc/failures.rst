@@ -206,9 +206,12 @@ Lift outpaced by the stronger bit drivers
    With the bit drivers doubled, the P top fell to -7.7 mV and the N top to -27 mV at ff_hot in the
    ``convert`` run, because the bit NMOS now pulled their plates down faster than the 8 um lift PMOS
    raised the lift group. The lift PMOS is now 16 um (3.2 um a unit, against 1 um a unit on b9). A
-   transient dip to -12 mV remains on the N top at ff_hot while the second trial lands at -0.95 FS, where
-   bit 8's NMOS falls a few tens of picoseconds ahead of bit 9's PMOS. At that depth the off top switch
-   leaks of the order of 0.003 LSB, and the ``first_trial`` bench bounds the leakage of the first trial.
+   transient dip remains on the N top at ff_hot while a trial lands at -FS, where the cleared bit's NMOS
+   pulls its plate down faster than the set bit's PMOS raises its own (the gates themselves are within
+   0.1 ns of each other). It reached -12 mV in ``convert`` and -32 mV in ``dac_settling`` in the
+   clean-clone CI run of commit cecbc74. For the fraction of a nanosecond that it lasts, the off top
+   switch leaks of the order of 0.01 LSB, and the ``first_trial`` bench bounds the leakage of the first
+   trial.
 
 vcm carrying its error from frame to frame
    The tops return to vcm at each tracking phase still holding the last sample's vcm plus the lift, and

@@ -18,33 +18,40 @@ A split-capacitor CDAC samples the input on the bottom plates of its MSB sub-arr
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with min, typ and max over the corners, the timing, the power-down and wake-up characterisation, area, power and plots. The table below gives the rows that the specification binds. Model rows come from `model/` with its parameters taken from block runs of the same corner and mismatch draw (10 draws a corner). Transistor rows simulate the drawn CDAC as extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Every figure is from `signoff run` on `signoff/cdac.toml` and `signoff/adc.toml` in the clean-clone CI run of commit 93368b7, which writes the full tables to `build/signoff/NAME/spec/table.md`.
+The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with min, typ and max over the corners, the timing, the power-down and wake-up characterisation, area, power and plots. The table below gives the rows that the specification binds and the project's rows on transistors. Model rows come from `model/` with its parameters taken from block runs of the same corner and mismatch draw (10 draws a corner). Transistor rows simulate the whole converter with the drawn CDAC as extracted (capacitance only), the other blocks as schematics with estimated wire loads and the logic co-simulated. Every figure is from `signoff run` on `signoff/cdac.toml` and `signoff/adc.toml` in the clean-clone CI run of commit cecbc74, which writes the full tables to `build/signoff/NAME/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|
-| sndr, worst of 10 draws | at least 56 dB | 60.5 | 60.8 | 60.3 | model, `model` |
-| dnl, peak at 3 sigma, mean of 10 draws | at most 0.5 LSB | 0.45 | 0.45 | 0.45 | model, `model` |
-| missing_codes, over 10 draws | 0 | 0 | 0 | 0 | model, `model` |
-| dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.49 | 0.64 | 0.64 | extracted CDAC, `dc16` |
-| model_agreement (codes at the 16 inputs) | at most 1 code | 1 | 1 | 1 | model and extracted CDAC, `dc16` |
-| conversion (worst code error of four DC points) | at most 4 LSB | 0.6 | 0.6 | 0.4 | extracted CDAC, `convert` |
-| input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.24 | 0.18 | 0.29 | extracted CDAC, `noise` |
-| sampling_settling | at most 0.5 LSB | 0.005 | 0.011 | 0.007 | extracted CDAC, `sampling` |
-| comparator_decision (0.5 LSB) | at most 3 ns | 1.23 | 2.52 | 0.84 | schematic, `comparator` |
-| vcm_phase_margin | at least 60 deg | 79.3 | 79.1 | 79.5 | schematic, `vcm_loop` |
-| wakeup | at most 1 us | 0.53 | 0.53 | 0.53 | extracted CDAC, `wakeup` |
-| power (analog and reference, 4 MS/s) | at most 200 uW | 118 | | | extracted CDAC, `power` |
-| powerdown_current | at most 1 uA | | | 0.13 | extracted CDAC, `powerdown` |
+| sndr, worst of 10 draws | at least 56 dB | 60.2 | 60.8 | 58.7 | model, `model` |
+| sndr_transistor, 32 conversions of the sine (project's row) | at least 56 dB | | 61.2 | | transistors, `sine` |
+| dnl, peak at 3 sigma, mean of 10 draws | at most 0.5 LSB | 0.37 | 0.37 | 0.39 | model, `model` |
+| missing_codes, noiseless ramp of each of 10 draws | 0 | 0 | 0 | 0 | model, `model` |
+| dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.64 | 0.82 | 0.64 | transistors, `dc16` |
+| model_agreement (codes at the 16 inputs) | at most 1 code | 1 | 0 | 1 | model and transistors, `dc16` |
+| conversion (worst code error of seven DC points) | at most 4 LSB | 0.4 | 0.4 | 0.4 | transistors, `convert` |
+| steady_shift and steady_agreement, +-0.95 FS after reset and in steady running (project's rows) | at most 1 LSB, 1 code | 0, 0 | 0, 0 | 0, 0 | transistors and model, `convert` |
+| first_code, first flagged codes after reset and after a release with a moving input (project's row) | at most 1 LSB | | 1 | | transistors, `sine` |
+| dac_settling, worst residue at the strobe (project's row) | at most 0.1 LSB | 0.015 | 0.011 | 0.021 | transistors, `dac_settling` |
+| input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.31 | 0.19 | 0.41 | transistors, `noise` |
+| sampling_settling | at most 0.5 LSB | 0.004 | 0.007 | 0.008 | transistors, `sampling` |
+| comparator_decision (0.5 LSB) | at most 3 ns | 1.23 | 2.55 | 0.84 | schematic, `comparator` |
+| kickback_code, at the decision (project's row) | within 1 mV | 0.08 | 0.11 | 0.05 | transistors, `kickback` |
+| vcm_phase_margin | at least 60 deg | 80.8 | 81.2 | 80.6 | schematic, `vcm_loop` |
+| wakeup | at most 1 us | 0.53 | 0.53 | 0.53 | transistors, `wakeup` |
+| power (analog and reference, 4 MS/s) | at most 200 uW | 157 | | | transistors, `power` |
+| powerdown_current | at most 1 uA | | | 0.15 | transistors, `powerdown` |
 | bridge_parasitic, CDAC DRC and LVS | at most 0.05 LSB, clean | 0.0005 | 0.024 | 0.028 | extracted CDAC, `signoff/cdac.toml` |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus, `logic` |
-| logic setup and hold slack, route violations | at least 0 ns, 0 | 0.69 ns, 0.12 ns, 0 | | | routed logic, `logic_flow` |
-| comparator_offset, 3 sigma of 10 draws (project's row) | within 9 mV | -4.5 | 3.3 | -10.0, unmet | schematic, `offset` |
+| logic setup, hold and strobe-gate slack, route violations | at least 0 ns, 0 | 0.69, 0.12, 0.22 ns, 0 | | | routed logic, `logic_flow` |
+| comparator_offset, 3 sigma of 10 draws (project's row) | within 9 mV | 8.6 | 4.4 | 16.7, unmet | schematic, `offset` |
 
-SNDR is met with more than 4 dB to spare at every corner, and the stretch figure of 59 dB at tt is met too (60.5 dB). The dc_error figure counts the quantization of its end points, so a perfect quantizer scores 0.47 to 0.96 LSB on it. The comparator's offset misses the plan's budget at ff_hot after three recorded attempts (see `doc/failures.rst`), and it stays open in `signoff/pending`. All four planted faults (a comparator reset device on the wrong phase, a boost capacitor a tenth of its size, a unit wired to the wrong bit in the drawn CDAC, and a bit index off by one in the logic) were caught in that run.
+Every row of the specification is met on its own figure. Two things are open and listed in `signoff/pending`. The comparator's offset misses the plan's budget at ff_hot, worse than before since the kick cancellation became a replica of the input pair. And a transient S-curve of the comparator at ff_hot (`make scurve`, `doc/noise.rst`) gives 0.61 mV rms, which puts the input-referred noise near 0.74 mV against the specification's 0.5 mV, while the `.noise` estimate that the row holds reads 0.41 mV. With that noise the model's SNDR at ff_hot falls to about 57.3 dB in one draw, still above 56 dB. All four planted faults (a comparator reset device on the wrong phase, a boost capacitor a tenth of its size, a unit wired to the wrong bit in the drawn CDAC, and a bit index off by one in the logic) were caught in that run.
 
-Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator, the array and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dc16-mismatch`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`).
+The transistor sine at ss_cold gives 61.2 dB beside the model's 60.9 dB for the same samples. Its first flagged codes after reset sample with vcm 17 mV above its steady value and read 1 LSB off the same input in steady running, which is where the row sits. The other corners and the crossings are in the datasheet (`make sine`).
 
-That CI run (`.ci/run` in a clean clone with an empty HOME) took 21 min 10 s on 8 cores and 129.8 CPU-minutes of user and system time (7738 s and 52 s), inside the 30-minute aim and the 200 CPU-minute ceiling.
+Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator, the array, its 100-draw DNL bound and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dnl-bound`, `make dc16-mismatch`), the comparator's noise and its S-curve in `doc/noise.rst` (`make scurve`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`).
+
+That CI run (`.ci/run` in a clean clone with an empty HOME) passed in 49 min 50 s on 8 cores and took 255.6 CPU-minutes of user and system time (15 259 s and 80 s). The machine was shared with two transistor sine runs at a lower priority, and the run is over both the 30-minute aim and the 200 CPU-minute ceiling. After that run, the model comparisons in `dc16`, `convert` and `sine` stopped running the kick and DAC-residue decks (about 30 CPU-minutes, none of which moved a code), which the table's figures do not include.
 
 ## Use
 
