@@ -11,7 +11,10 @@ The supply crossings take a locked corner with ``--at vdd=...``. The passive cro
 their own, which live in ``benches/crossings.toml`` so that CI does not run them. Every whole-ADC and
 array bench here simulates the extracted CDAC, and the other blocks are schematics. Each run leaves its
 table in ``build/crossings/NAME/spec/table.md``. The figures below are from the comparator with its
-integration capacitors, the design as committed with this record.
+integration capacitors, before the bit drivers were resized, the Vcm OTA's tail doubled and the kick
+cancellation became a replica of the input pair. ``make crossings`` (which now also runs
+``dac_settling`` and ``kickback``) was started on the new design and stopped for CPU time before any
+figure came out, so this table was not made again. The kickback section below is from the new design.
 
 .. list-table::
    :header-rows: 1

@@ -164,13 +164,46 @@ phase of the tone, and the model converts the same held input at the same instan
 runs it at ss_cold, where the review found the converter worst, and ``make sine`` at the other corners
 and the crossings (sine record, below).
 
-SINE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, transistors
+     - SNDR, model, same samples
+     - Largest code difference from the model
+     - First codes after reset, after the release, against steady running
+     - vcm at the record's sampling instants, mean and spread
+   * - tt
+     - 64.8 dB
+     - 63.3 dB
+     - 2
+     - 0 and 0 LSB
+     - 291.4 mV, 2.5 mV
+   * - ss_cold (CI)
+     - 61.2 dB
+     - 60.9 dB
+     - 3
+     - 1 and 0 LSB
+     - 297.9 mV, 5.8 mV
+   * - ff_hot
+     - 62.2 dB
+     - 62.8 dB
+     - 1
+     - 0 and 0 LSB
+     - 287.4 mV, 1.6 mV
+
+The ss_cold figures come from the clean-clone CI run of commit cecbc74, and tt and ff_hot from
+``make sine`` on commit cecbc74 (``signoff sim benches/crossings.toml sine --corner CORNER``). Those two
+runs gave the model the kick and the DAC residue as well, which CI's does not since. The transistor and
+model figures agree within 1.5 dB at each corner. The four crossings in ``make sine`` were not run for
+this record, for lack of time. The first attempts at tt and ff_hot, on a machine shared with a CI run,
+ran out of the bench's 60-minute limit, and the second ones took the time that the crossings needed.
 
 The transistor SNDR comes from 32 codes, so it carries the spread of a short record (the model's ideal
 converter gives 60.6 to 63.9 dB on 32 points of this tone, depending on its phase, against 61.5 dB
 for a long record). The model's SNDR in the table of characteristics uses 2^16 points.
 
-The vcm at the sampling instants moves by SINE_VCM mV over the record (row vcm_movement), against a
+The vcm at the sampling instants moves by 5.8 mV at ss_cold over the record (row vcm_movement), against a
 budget of 8 mV peak to peak. The codes follow vcm by about 0.05 LSB/mV near full scale, so 4 mV either
 side of its mean costs under 0.25 LSB there.
 

@@ -182,7 +182,7 @@ from the clean-clone CI run of commit cecbc74, and the others from the runs name
      - ``make model CORNER=...`` failed, because signoff takes no single mismatch draw.
      - moderate
      - The target runs two draws and the first is the one to read.
-     - README targets run once for this record: ``make convert``, ``make test``, ``make sim BENCH=comparator CORNER=ss_cold``, ``make model CORNER=ff_hot``, ``make logic``, ``make flow``, ``make layout``, ``make layout-png``, ``make rules`` and ``make datasheet`` ran, and ``make signoff`` as the CI run. ``make sine`` ran at tt and ff_hot only, ``make crossings`` was started and stopped for CPU time, and ``make characterise`` and ``make dc16-mismatch`` were not run again on this design. Closed.
+     - README targets run once for this record: ``make convert``, ``make test``, ``make sim BENCH=comparator CORNER=ss_cold``, ``make model CORNER=ff_hot``, ``make logic``, ``make flow``, ``make layout``, ``make layout-png``, ``make rules`` and ``make datasheet`` ran, and ``make signoff`` as the CI run. ``make sine`` ran at tt and ff_hot only, ``make crossings`` was started and stopped for CPU time, and ``make characterise``, ``make cdac-mismatch`` and ``make dc16-mismatch`` were not run again on this design. The ``make model`` target itself is closed, and the records that were not run again are open.
    * - 25
      - The CDAC's plate wiring has 108 to 135 ohm from each driver to its units, mostly single-cut vias, and only capacitance is extracted.
      - minor
