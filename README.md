@@ -51,7 +51,7 @@ The transistor sine at ss_cold gives 61.2 dB beside the model's 60.9 dB for the 
 
 Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator, the array, its 100-draw DNL bound and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dnl-bound`, `make dc16-mismatch`), the comparator's noise and its S-curve in `doc/noise.rst` (`make scurve`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`).
 
-That CI run (`.ci/run` in a clean clone with an empty HOME) passed in 49 min 50 s on 8 cores and took 255.6 CPU-minutes of user and system time (15 259 s and 80 s). The machine was shared with two transistor sine runs at a lower priority, and the run is over both the 30-minute aim and the 200 CPU-minute ceiling. After that run, the model comparisons in `dc16`, `convert` and `sine` stopped running the kick and DAC-residue decks (about 30 CPU-minutes, none of which moved a code), which the table's figures do not include.
+That CI run (`.ci/run` in a clean clone with an empty HOME) passed in 49 min 50 s on 8 cores and took 255.6 CPU-minutes of user and system time, on a machine shared with two transistor sine runs. The model comparisons in `dc16`, `convert` and `sine` then stopped running the kick and DAC-residue decks, which moved no code, and the clean-clone CI run of commit 04a592a passed in 36 min 29 s and took 199.1 CPU-minutes (11 888 s user and 62 s system), just inside the 200 CPU-minute ceiling and over the 30-minute aim. Its figures equal the table's except model_agreement at ff_hot, which read 0.
 
 ## Use
 
