@@ -71,7 +71,8 @@ rinn srcn inn {rin}
 xcinp inp 0 cap_cmim w=62u l=62u
 xcinn inn 0 cap_cmim w=62u l=62u
 
-xdut vdda 0 inp inn clk outp outn comparator
+xdut vdda 0 inp inn clk outp outn cbias comparator
+.include $ROOT/benches/bias_fixture.inc
 
 * logic inputs
 xloadp outbuf outp vddd 0 sg13g2_buf_1
@@ -82,7 +83,7 @@ xloadn outbufn outn vddd 0 sg13g2_buf_1
 .csparam spacing={spacing}
 
 .control
-save v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.latp) v(xdut.latn) v(xdut.dp) v(xdut.dn)
+save i(vdda) v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.latp) v(xdut.latn) v(xdut.dp) v(xdut.dn)
 tran 10p 1000n
 let half = vdd/2
 
@@ -136,7 +137,20 @@ while k < 11
   let k = k + 1
 end
 let sign_errors = errors
-print decision_ns sign_errors
+
+* energy per conversion
+* One period of the bench holds one strobe, and the quiet current before the first strobe is the bias
+* diode's and the bench's own 2 uA reference, which is taken off. A conversion strobes ten times.
+let tquiet = start - 1n
+meas tran iquiet avg i(vdda) from=2n to=$&tquiet
+let tperiod = start + spacing - 1n
+let tperiod_end = tperiod + spacing
+meas tran qperiod integ i(vdda) from=$&tperiod to=$&tperiod_end
+let strobe_fc = -(qperiod - iquiet*spacing)*1e15
+let static_ua = -iquiet*1e6 - 2
+let comparator_pj = (10*strobe_fc*1e-15 + static_ua*1e-6*250e-9)*vdd*1e12
+let comparator_uw = comparator_pj*4
+print decision_ns sign_errors strobe_fc static_ua comparator_pj comparator_uw
 .endc
 
 .end

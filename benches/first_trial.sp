@@ -17,7 +17,8 @@ vtopz topz 0 0
 xdut vref 0 vcm ts topp topn p9 p8 p7 p6 p5 ps n9 n8 n7 n6 n5 ns
 + 0 vddd vddd vddd vddd 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd
 + vddd 0 0 0 0 vddd 0 0 0 0 0 0 0 0 0 0 vddd cdac
-xcmp vdda 0 topp topn 0 outp outn comparator
+xcmp vdda 0 topp topn 0 outp outn cbias comparator
+.include $ROOT/benches/bias_fixture.inc
 xlp bufp outp vddd 0 sg13g2_buf_1
 xln bufn outn vddd 0 sg13g2_buf_1
 

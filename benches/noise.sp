@@ -9,7 +9,10 @@
 * and the latch's own noise, to the input.
 vcmin cin 0 {vcmin}
 vdiff cip cin dc 0.5m ac 1
-xpair vdda 0 cip cin pairp pairn comparator_input
+xpair vdda 0 cip cin pairp pairn pairbias comparator_input
+* the tail's bias diode, on a bench current
+ipairbias pairbias 0 2u
+xpairbias pairbias pairbias vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vpairp pairp 0 {vdd/6}
 vpairn pairn 0 {vdd/6}
 hpairp sensep 0 vpairp 1k
@@ -17,7 +20,10 @@ hpairn sensen 0 vpairn 1k
 
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3n 10n)
 rclk clk_src clk 50
-xwindow vdda 0 cip cin clk windowp windown comparator
+xwindow vdda 0 cip cin clk windowp windown wbias comparator
+iwbias_ref vdda wbias_ref 2u
+xwbias_ref wbias_ref wbias_ref 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwbias_out wbias wbias_ref 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xloadp bufp windowp vdda 0 sg13g2_buf_1
 xloadn bufn windown vdda 0 sg13g2_buf_1
 

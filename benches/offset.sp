@@ -20,7 +20,8 @@ rinn srcn inn {rin}
 xcinp inp 0 cap_cmim w=62u l=62u
 xcinn inn 0 cap_cmim w=62u l=62u
 
-xdut vdda 0 inp inn clk outp outn comparator
+xdut vdda 0 inp inn clk outp outn cbias comparator
+.include $ROOT/benches/bias_fixture.inc
 
 * loads as at the top level
 * outp drives the logic's input buffer and its wire, and outn drives nothing.

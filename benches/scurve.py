@@ -111,10 +111,14 @@ def sizing_decks(header, netlist, vdrain):
 vdda vdda 0 {{vdd}}
 vcmin cin 0 {{vcmin}}
 vdiff cip cin dc 0 ac 1
+* the tail's bias diode and the comparator's bias pin, each on a bench current
+ipairbias pairbias 0 2u
+xpairbias pairbias pairbias vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+icbias cbias 0 2u
 """
     # The summary count of 1 makes ngspice keep each device's contribution.
     noise = f"dec 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1"
-    pair = preamble + f"""xpair vdda 0 cip cin pairp pairn comparator_input_noisy
+    pair = preamble + f"""xpair vdda 0 cip cin pairp pairn pairbias comparator_input_noisy
 vpairp pairp 0 {{vdd/6}}
 vpairn pairn 0 {{vdd/6}}
 hpairp sensep 0 vpairp {SENSE_OHMS:g}
@@ -127,7 +131,7 @@ print all
 .endc
 .end
 """
-    reset = {side: preamble + f"""xreset vdda 0 cip cin 0 resetp resetn comparator_noisy
+    reset = {side: preamble + f"""xreset vdda 0 cip cin 0 resetp resetn cbias comparator_noisy
 .control
 set noisedetail
 noise v(xreset.{side}p,xreset.{side}n) vdiff {noise}
@@ -167,7 +171,8 @@ vcmin cin 0 {{vcmin}}
 vdiff cip cin dc 0.5m
 vclk clk_src 0 pulse(0 {{vdd}} 1n 100p 100p 3n 10n)
 rclk clk_src clk 50
-xwindow vdda 0 cip cin clk windowp windown comparator
+xwindow vdda 0 cip cin clk windowp windown cbias comparator
+icbias cbias 0 2u
 xloadp bufp windowp vdda 0 sg13g2_buf_1
 xloadn bufn windown vdda 0 sg13g2_buf_1
 .csparam vdd={{vdd}}
@@ -240,7 +245,8 @@ rinn srcn inn 50
 xcinp inp 0 cap_cmim w=62u l=62u
 xcinn inn 0 cap_cmim w=62u l=62u
 
-xdut vdda 0 inp inn clk outp outn comparator_noisy
+xdut vdda 0 inp inn clk outp outn cbias comparator_noisy
+icbias cbias 0 2u
 xloadp outbuf outp vddd 0 sg13g2_buf_1
 cw_outp outp 0 5f
 

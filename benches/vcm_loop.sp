@@ -27,11 +27,11 @@ rhigh vddd gate_high 1k
 * Loop gain by Middlebrook's double injection on the core, whose feedback input
 * is a pin of its own. Run 1 injects a voltage between vcm and the input, run 2
 * a current into the input, and 1 + 1/T = (1 + 1/Tv)(1 + 1/Ti).
-xcore_d vdda 0 vref ibias_d 0 vcm_d fb_d vcm_gen_core
+xcore_d vdda 0 vref ibias_d 0 vcm_d fb_d cbias_d vcm_gen_core
 vinj_d fb_d vcm_d dc 0 ac 1
 iinj_d 0 fb_d dc 0 ac 0
 
-xcore_f vdda 0 vref ibias_f 0 vcm_f fb_f vcm_gen_core
+xcore_f vdda 0 vref ibias_f 0 vcm_f fb_f cbias_f vcm_gen_core
 vinj_f fb_f vcm_f dc 0 ac 1
 iinj_f 0 fb_f dc 0 ac 0
 xcdac_f vref 0 vcm_f ts topp_f topn_f
@@ -46,7 +46,7 @@ xcdac_f vref 0 vcm_f ts topp_f topn_f
 vsense_a vdda vdda_w 0
 vsense_r vref vref_w 0
 vsense_b ibias_w0 ibias_w 0
-xvcm_w vdda_w 0 vref_w ibias_w sleep vcm_w vcm_gen
+xvcm_w vdda_w 0 vref_w ibias_w sleep vcm_w cbias_w vcm_gen
 xcdac_w vref 0 vcm_w ts topp_w topn_w
 + p9_w p8_w p7_w p6_w p5_w ps_w n9_w n8_w n7_w n6_w n5_w ns_w
 + gate_high gate_high gate_high gate_high gate_high gate_high gate_high gate_high gate_high gate_high

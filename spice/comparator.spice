@@ -1,33 +1,45 @@
 * comparator: PMOS-input StrongARM latch with NOR SR latch
 
 * tail and input pair, apart so that the noise bench can bias them as they integrate
-.subckt comparator_input vdda clkb inp inn dp dn
+.subckt comparator_input vdda clkb inp inn dp dn pbias
 * tail
-xtail tail clkb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* The tail copies the bias diode, so at tt and ff_hot the pair integrates on a set current and stays
+* near weak inversion. A switch at full drive let the pair's overdrive follow process and supply, and
+* at ff_hot the drains reached the latch's threshold after 0.44 ns with a gain of only 3.6. At ss_cold
+* the copy runs out of headroom and the pair takes what the supply gives.
+* 100 diode units, 200 uA at tt
+xtailsrc tailsrc pbias vdda vdda sg13_lv_pmos w=200u l=0.5u ng=100 as=38.6p ad=38p ps=242.6u pd=238u
+* switch, 16 um for a 20 mV drop at ss_cold
+xtail tail clkb tailsrc vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * input pair
-* 24 um for noise: the wider pair has more gm and its drains integrate longer, 0.28 mV at ff_hot
+* 48 um, so that the set current leaves it near weak inversion, where it has the most gain for its
+* current, and ss_cold still draws enough from the supply to decide in time
 * 0.5 um length for offset and flicker noise
-xinp dp inp tail vdda sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-xinn dn inn tail vdda sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xinp dp inp tail vdda sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+xinn dn inn tail vdda sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 .ends comparator_input
 
-.subckt comparator vdda vss inp inn clk outp outn
+.subckt comparator vdda vss inp inn clk outp outn ibias
 
 * clock inverter
 xclkp clkb clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclkn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* tail bias
+* One 2/0.5 unit on the 2 uA that the Vcm generator copies from IBIAS. The capacitor holds its gate
+* while the tail switches, which pulls it down by about 30 mV for a strobe.
+xbias ibias ibias vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbiascap ibias vdda cap_cmim w=20u l=20u
+
 * tail and input pair
-xinput vdda clkb inp inn dp dn comparator_input
+xinput vdda clkb inp inn dp dn ibias comparator_input
 
 * integration capacitance
-* At ff_hot the drains reach the latch's threshold so soon that the pair gives the latch only about
-* twice its own offset in gain, and the latch's mismatch set 6.7 mV of offset sigma. 37 fF on each
-* drain stretches the integration, which brings it to about 3.3 mV and costs 1 ns of decision time
-* at ss_cold (2.5 ns).
-xintp dp vss cap_cmim w=5u l=5u
-xintn dn vss cap_cmim w=5u l=5u
+* 54 fF on each drain, so that the pair's own noise and the drains' reset kT/C integrate on more
+* charge (both fall as the square root of this capacitance)
+xintp dp vss cap_cmim w=6u l=6u
+xintn dn vss cap_cmim w=6u l=6u
 
 * kickback cancellation
 * The tail turning on lifts both tops, and the arrays' PMOS and NMOS plate drivers turn part of that
@@ -41,12 +53,13 @@ xkickrp kick inp kicktail vdda sg13_lv_pmos w=11u l=0.5u ng=5 as=2.42p ad=2.42p 
 xkickrn kick inn kicktail vdda sg13_lv_pmos w=11u l=0.5u ng=5 as=2.42p ad=2.42p ps=15.4u pd=15.4u
 
 * cross-coupled pmos
-xlpp latp latn dn vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpn latn latp dp vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4 um and 2 um regenerate fast enough at ss_cold to pay for the longer integration
+xlpp latp latn dn vdda sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlpn latn latp dp vdda sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cross-coupled nmos
-xlnp latp latn vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlnn latn latp vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlnp latp latn vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlnn latn latp vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset
 xrdp dp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -83,8 +83,8 @@ xcdac vref vss vcm ts topp topn
 + pgp9 pgp8 pgp7 pgp6 pgp5 ngp9 ngp8 ngp7 ngp6 ngp5 gp4 gp3 gp2 gp1 gp0
 + pgn9 pgn8 pgn7 pgn6 pgn5 ngn9 ngn8 ngn7 ngn6 ngn5 gn4 gn3 gn2 gn1 gn0
 + glift hold cdac
-xcmp vdda vss topp topn cclk outp outn comparator
-xvcm vdda vss vref ibias sleep vcm vcm_gen
+xcmp vdda vss topp topn cclk outp outn cbias comparator
+xvcm vdda vss vref ibias sleep vcm cbias vcm_gen
 xdecap vref vss vref_decap
 
 * estimated wiring

@@ -2,7 +2,7 @@
 
 * The OTA's feedback input is a pin of the core so that a testbench can open
 * the loop there. vcm_gen at the end of this file closes it.
-.subckt vcm_gen_core vdda vss vref ibias sleep vcm fb
+.subckt vcm_gen_core vdda vss vref ibias sleep vcm fb cbias
 
 * sleep inverter on VDDA
 * long devices, 0.2 nA off at ff_hot
@@ -23,6 +23,10 @@ mbias_m bias_stack nbias nmid_m vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52
 mbias_mb nmid_m nbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * stacked on the copy to cut its leakage in power-down
 mbias_msw pbias sleepb bias_stack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second copy, 2 uA for the comparator's tail bias
+mbias_c cbias_stack nbias nmid_c vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=13.4u pd=8.76u
+mbias_cb nmid_c nbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+mbias_csw cbias sleepb cbias_stack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 mbias_off nbias sleep vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tail mirror, 1:30
@@ -77,6 +81,6 @@ mvcm_off vcm sleep vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xdecap vcm vss cap_cmim w=44.7u l=44.7u
 .ends vcm_gen_core
 
-.subckt vcm_gen vdda vss vref ibias sleep vcm
-xcore vdda vss vref ibias sleep vcm vcm vcm_gen_core
+.subckt vcm_gen vdda vss vref ibias sleep vcm cbias
+xcore vdda vss vref ibias sleep vcm vcm cbias vcm_gen_core
 .ends vcm_gen
