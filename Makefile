@@ -6,7 +6,7 @@ RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
 .PHONY: all cosim convert sim signoff test clean rules layout layout-png crossings dc16-mismatch cdac-mismatch dnl-bound \
 	cross-ss-highvdd cross-ff-lowvdd cross-ss-fastpassives cross-ff-slowpassives characterise \
-	datasheet model logic flow sine scurve
+	datasheet model logic flow sine scurve offset-draws
 
 all: cosim
 
@@ -81,6 +81,12 @@ sine: $(SINE_RUNS:%=build/sine/%.log)
 build/sine/%.log: $(COSIM) layout
 	@rm -rf build/sine/$* && mkdir -p build/sine
 	-$(SINE) $(SINE_AT_$*) --out build/sine/$* > $@ 2>&1
+
+# the comparator's offset over 100 mismatch draws at ff_hot, which sizes the trim
+offset-draws:
+	mkdir -p build
+	set -o pipefail; signoff sim signoff/adc.toml offset --corner ff_hot --samples 100 --seed 7 -j 2 \
+		--out build/offset_draws 2>&1 | tee build/offset_draws.log
 
 # dc16 over three mismatch draws at tt
 dc16-mismatch: $(COSIM) layout

@@ -46,11 +46,13 @@ xintn dn vss cap_cmim w=6u l=6u
 * into a differential kick that follows the code. A smaller copy of the pair runs the pair's own
 * transition backwards on the same edge (drains and source fall from VDDA, the source to a threshold
 * above the tops), so its charge follows supply, threshold and temperature as the pair's kick does.
-xkickp kick clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkickn kick clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xkickpre kicktail clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xkickrp kick inp kicktail vdda sg13_lv_pmos w=11u l=0.5u ng=5 as=2.42p ad=2.42p ps=15.4u pd=15.4u
-xkickrn kick inn kicktail vdda sg13_lv_pmos w=11u l=0.5u ng=5 as=2.42p ad=2.42p ps=15.4u pd=15.4u
+* A third of the pair's width leaves at most 0.4 mV of kick over the corners and the ss, -40 C, 1.32 V
+* crossing: at 22 um ff_hot went to -0.7 mV, at 11 um the crossing to +0.8 mV.
+xkickp kick clk vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xkickn kick clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkickpre kicktail clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkickrp kick inp kicktail vdda sg13_lv_pmos w=16u l=0.5u ng=8 as=3.52p ad=3.52p ps=22.4u pd=22.4u
+xkickrn kick inn kicktail vdda sg13_lv_pmos w=16u l=0.5u ng=8 as=3.52p ad=3.52p ps=22.4u pd=22.4u
 
 * cross-coupled pmos
 * 4 um and 2 um regenerate fast enough at ss_cold to pay for the longer integration
