@@ -11,6 +11,7 @@ module logic_tb;
     localparam real DecisionDelay = 2.5;
     localparam real Pause = 1000.0;
     localparam int RandomConversions = 250;
+    localparam int WarmUp = 2 * 16;
     localparam int ShownFailures = 20;
 
     logic       clk = 1'b0;
@@ -97,8 +98,9 @@ module logic_tb;
 
     // reference model
     // We count rising edges since PD and RST_N were last both released. Edges 1 and 2 pass the
-    // synchronizer, edge 3 starts cycle 0 of the warm-up frame, and frame n samples on edge
-    // 7 + 16n and loads DOUT on edge 18 + 16n. Only frames from n = 1 on raise DRDY.
+    // synchronizer and edge 3 starts cycle 0 of frame 0, which only tracks. Frame n from n = 1 on
+    // samples on edge 7 + 16n, and loads DOUT and raises DRDY on edge 18 + 16n from n = 2 on
+    // (WarmUp counts the cycles of frames 0 and 1).
     logic       held_down = 1'b1;
     int         since_release = 0;
     logic [9:0] code_due = 10'd0;
@@ -133,16 +135,20 @@ module logic_tb;
         idle_due = held_down || since_release < 2;
         expect_bit("idle", idle, idle_due);
         expect_bit("sleep", sleep, idle_due);
-        expect_bit("sample", sample, !idle_due && position >= 0 && position % 16 < 4);
-        expect_bit("strobe", strobe, clk && !idle_due && position >= 0 && position % 16 >= 5
+        expect_bit("sample", sample, !idle_due && position >= 0 && (position < 16 || position % 16 < 4));
+        expect_bit("strobe", strobe, clk && !idle_due && position >= 16 && position % 16 >= 5
                                      && position % 16 <= 14);
-        expect_bit("DRDY", drdy, !held_down && position >= 16 && position % 16 == 15);
+        expect_bit("DRDY", drdy, !held_down && position >= WarmUp && position % 16 == 15);
         expect_code("DOUT", dout, dout_due);
 
         // plates: all at VSS in idle, MSB drivers off and LSB and lift plates at VSS while
         // tracking (after the first half of cycle 0), drivers and lift on through the trials
         if (idle_due) begin
             expect_bit("en", en, 1'b1);
+            expect_bit("lift", lift, 1'b0);
+            expect_code("dac", dac, 10'd0);
+        end else if (position >= 0 && position < 16) begin
+            expect_bit("en", en, 1'b0);
             expect_bit("lift", lift, 1'b0);
             expect_code("dac", dac, 10'd0);
         end else if (position >= 0 && position % 16 >= 1 && position % 16 <= 3) begin
@@ -160,8 +166,8 @@ module logic_tb;
         int position;
         position = since_release + 1 - 3;
         from_queue = 1'b0;
-        if (held_down || position < 0 || position % 16 != 4) vin = random_level();
-        else if (position < 16) vin = real'(dout_due ^ 10'h3ff) + 0.5;
+        if (held_down || position < 16 || position % 16 != 4) vin = random_level();
+        else if (position < WarmUp) vin = real'(dout_due ^ 10'h3ff) + 0.5;
         else if (targets.size() > 0) begin
             vin = targets[0];
             from_queue = 1'b1;
@@ -173,11 +179,11 @@ module logic_tb;
         int position;
         if (level && !held_down) since_release++;
         position = since_release - 3;
-        load_edge = level && !held_down && position >= 16 && position % 16 == 15;
-        if (level && !held_down && position >= 0 && position % 16 == 4) begin
+        load_edge = level && !held_down && position >= WarmUp && position % 16 == 15;
+        if (level && !held_down && position >= 0 && position % 16 == 4) strobes = 0;
+        if (level && !held_down && position >= 16 && position % 16 == 4) begin
             code_due = code_of(vin);
             sampled_from_queue = from_queue;
-            strobes = 0;
         end
         if (load_edge) dout_due = code_due;
 
@@ -188,8 +194,9 @@ module logic_tb;
 
         if (level && !held_down && position >= 0 && position % 16 == 15) begin
             checks++;
-            if (strobes != 10) fail($sformatf("%0d strobes in the frame where 10 are due", strobes));
-            if (position >= 16) begin
+            if (position < 16 && strobes != 0) fail($sformatf("%0d strobes in the tracking frame", strobes));
+            if (position >= 16 && strobes != 10) fail($sformatf("%0d strobes in the frame where 10 are due", strobes));
+            if (position >= WarmUp) begin
                 conversions++;
                 if (sampled_from_queue) converted = targets.pop_front();
             end
@@ -224,7 +231,7 @@ module logic_tb;
 
     // ticks until the next rising edge starts cycle `cycle` of a frame that may raise DRDY
     task automatic to_cycle(input int cycle);
-        while (held_down || since_release - 2 < 16 || (since_release - 2) % 16 != cycle) tick();
+        while (held_down || since_release - 2 < WarmUp || (since_release - 2) % 16 != cycle) tick();
     endtask
 
     // the rising edge that starts cycle `cycle`, and with `low` on to its falling edge
@@ -317,7 +324,7 @@ module logic_tb;
                     set_pd(1'b0);
                     #ActionDelay;
                 end
-                frames(3);
+                frames(4);
             end
         end
 
@@ -353,7 +360,7 @@ module logic_tb;
                         repeat (3) tick();
                         set_pd(1'b0);
                     end
-                    frames(3);
+                    frames(4);
                 end
             end
         end
@@ -372,7 +379,7 @@ module logic_tb;
                     repeat (cycle % 5) tick();
                     set_rst_n(1'b1);
                 end
-                frames(3);
+                frames(4);
             end
         end
 
@@ -396,7 +403,7 @@ module logic_tb;
                 repeat (2) tick();
                 set_rst_n(1'b1);
             end
-            frames(3);
+            frames(4);
         end
 
         // PD raised again while its release passes the synchronizer
@@ -413,7 +420,7 @@ module logic_tb;
             finish();
             tick();
             set_pd(1'b0);
-            frames(3);
+            frames(4);
         end
 
         // the remaining targets

@@ -3,7 +3,8 @@
 // edge at the start of cycle 4, then one bit a cycle with the comparator strobed on the
 // rising edge and its decision taken on the falling edge. DOUT and DRDY load at cycle 15.
 // Power-down and reset force the idle state, and sleep, at once and leave it through two flops.
-// The first frame after idle is a warm-up: it converts, but raises no DRDY and leaves DOUT alone.
+// The first two frames after idle are a warm-up: the first only tracks, and the second converts but
+// raises no DRDY and leaves DOUT alone.
 
 module sar_logic (
     input  logic       clk,
@@ -50,28 +51,31 @@ module sar_logic (
     // cycle counter, parked at 15 while idle
     logic [3:0] cycle;
     logic       frame;
-    logic       warm;
+    logic [1:0] warm;
 
     always_ff @(posedge clk or posedge idle) begin
         if (idle) begin
             cycle  <= DoneCycle;
             sample <= 1'b0;
             drdy   <= 1'b0;
-            warm   <= 1'b0;
+            warm   <= 2'b00;
         end else begin
             cycle  <= cycle + 4'd1;
-            sample <= (cycle == DoneCycle) || (cycle < LastTrack);
-            drdy   <= (cycle == LastBit) && frame && warm;
-            if (cycle == LastBit && frame) warm <= 1'b1;
+            sample <= (cycle == DoneCycle) || (cycle < LastTrack) || !warm[0];
+            drdy   <= (cycle == LastBit) && frame && warm[1];
+            if (cycle == LastBit) warm <= {warm[0], 1'b1};
         end
     end
 
-    // warm-up frame
-    // Leaving idle, every plate jumps from VSS to the input and pushes charge into vcm, which the
-    // OTA needs most of a frame to remove. That frame's code is known to be wrong at ss_cold.
+    // warm-up frames
+    // Leaving idle, every plate jumps from VSS to the input and pushes charge into vcm. The first
+    // frame keeps the top switches closed for 20 cycles, so that the OTA settles vcm with the tops on
+    // it. In steady running, though, the lift and code charge of each frame leave vcm up to 10 mV
+    // lower at the sample, so the second frame converts once to reach that state. A single converting
+    // frame straight from idle left vcm 17 mV off at the next sample at ss_cold.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) dout <= 10'd0;
-        else if (cycle == LastBit && frame && warm) dout <= dac;
+        else if (cycle == LastBit && frame && warm[1]) dout <= dac;
     end
 
     // bit trials on the falling edge
@@ -89,7 +93,7 @@ module sar_logic (
             dac       <= 10'd0;
             frame     <= 1'b0;
             strobe_en <= 1'b0;
-        end else if (cycle == SampleCycle) begin
+        end else if (cycle == SampleCycle && warm[0]) begin
             en        <= 1'b1;
             lift      <= 1'b1;
             dac       <= 10'b10_0000_0000;

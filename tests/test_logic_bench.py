@@ -91,3 +91,22 @@ def test_broken_rtl_fails(tmp_path):
     broken.write_text((ROOT / "rtl" / "sar_logic.sv").read_text().replace("endmodule", ""))
     code, figures = run_bench(tmp_path, "--rtl", str(broken))
     assert code != 0 and not figures
+
+
+
+@pytest.mark.parametrize("changes", [
+    # the first frame converts instead of only tracking
+    ((" || !warm[0];", ";"), ("cycle == SampleCycle && warm[0]", "cycle == SampleCycle")),
+    # DRDY and DOUT already after the converting warm-up frame
+    (("frame && warm[1]", "frame && warm[0]"),),
+])
+def test_changed_warm_up_fails(tmp_path, changes):
+    source = (ROOT / "rtl" / "sar_logic.sv").read_text()
+    mutant = source
+    for old, new in changes:
+        assert old in mutant
+        mutant = mutant.replace(old, new)
+    (tmp_path / "sar_logic.sv").write_text(mutant)
+    code, figures = run_bench(tmp_path, "--rtl", str(tmp_path / "sar_logic.sv"))
+    assert code == 0
+    assert figures["failures"] > 100
