@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
+import dc16  # noqa: E402
 from blocks import sar_model  # noqa: E402
 
 RATE = 4e6
@@ -20,6 +21,8 @@ LEVEL_DBFS = -0.5
 RECORD = 32  # codes in the coherent record, one period of the input's pattern
 LEAD = 4  # flagged conversions after reset and after a release, each compared with its twin in the record
 PHASE_DEG = 10.0
+# the sampling network's decks and the DC model's, which leave out the kick and the DAC residue as in dc16
+MODEL_BLOCKS = ("ron", "track") + dc16.MODEL_BLOCKS
 RUNS = ((0.0, 1), (180.0, 0))  # tone phase offset in degrees, and whether the run takes a power-down
 
 LINE = re.compile(r"^conversion (\S+) code (\S+) drdy (\S+) sample (\S+) vcm (\S+)\s*$")
@@ -93,6 +96,17 @@ def lead_error(codes, record_codes, twin):
     return int(np.max(np.abs(codes - np.asarray(record_codes)[np.asarray(twin)])))
 
 
+def vcm_shift(vcm, record_vcm, twin):
+    """vcm at a conversion's sampling instant less that at its twin in steady running, the larger either way, in volts."""
+    vcm = np.asarray(vcm, dtype=float)
+    if not vcm.size:
+        raise ValueError("no conversions")
+    shifts = vcm - np.asarray(record_vcm, dtype=float)[np.asarray(twin)]
+    if not np.all(np.isfinite(shifts)):
+        raise ValueError("a vcm is not finite")
+    return float(shifts[np.argmax(np.abs(shifts))])
+
+
 def model_codes(times, adc, ron, amplitude, frequency, phase, vref):
     """The model's noiseless codes for the input held at the same instants."""
     held = sar_model.sampled_sine(np.asarray(times), amplitude, frequency, phase, ron)
@@ -114,13 +128,14 @@ def main():
         return (f".param conversions={LEAD + half} lead={LEAD} release={release} amplitude={amplitude:.6f}"
                 f" frequency={frequency:.1f} phase_deg={PHASE_DEG + offset}\n")
 
-    # the kick, at 0.11 mV on the tops or less, is left out for the 3 CPU-minutes of its deck
-    names = ("ron", "track", "cdac_weights", "offset", "dac_settling")
-    with ThreadPoolExecutor(3) as pool:
+    # the two runs first and the block decks after them, at most SINE_JOBS ngspice runs at once
+    jobs = int(os.environ.get("SINE_JOBS") or len(RUNS) + 1)
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
         runs = [pool.submit(blocks.run_deck, "sine_run", folder, header, netlist, params=params(offset, release),
                             stem=f"sine_run_{index}")
                 for index, (offset, release) in enumerate(RUNS)]
-        figures = blocks.run_blocks(folder, header, netlist, names=names, jobs=1)
+        decks = {name: pool.submit(blocks.run_deck, name, folder, header, netlist) for name in MODEL_BLOCKS}
+        figures = {name: blocks.read_measures(deck.result(), blocks.BLOCKS[name]) for name, deck in decks.items()}
         logs = [run.result() for run in runs]
 
     adc, _ = blocks.converter(figures, vref, noise=False)
@@ -148,10 +163,16 @@ def main():
         for index in range(len(run["codes"])):
             print(f"run {number} code {index + 1}: {run['codes'][index]} model {run['model'][index]}"
                   f" twin {record_codes[twin[index]]} at {run['sample'][index] * 1e9:.3f} ns,"
-                  f" vcm {run['vcm'][index] * 1e3:.2f} mV")
+                  f" vcm {run['vcm'][index] * 1e3:.2f} mV, twin's {record_vcm[twin[index]] * 1e3:.2f} mV")
 
     def worst(groups):
         return max(lead_error(codes, record_codes, twins(angles, record_angles, frequency)) for codes, angles in groups)
+
+    # the first flagged sample after reset in each run and after the release, against its twin's
+    firsts = [(run["vcm"][0], run["angle"][0]) for run in results]
+    firsts += [(run["vcm"][LEAD + half], run["angle"][LEAD + half]) for run in results if len(run["vcm"]) > LEAD + half]
+    first_shift = vcm_shift([vcm for vcm, _ in firsts], record_vcm,
+                            twins([angle for _, angle in firsts], record_angles, frequency))
 
     print(f"frequency_mhz = {frequency / 1e6:.6f}")
     print(f"sndr_db = {sar_model.sndr_db(record_codes, signal_bin):.3f}")
@@ -163,6 +184,7 @@ def main():
     print(f"vcm_mean_mv = {record_vcm.mean() * 1e3:.3f}")
     print(f"vcm_spread_mv = {np.ptp(record_vcm) * 1e3:.3f}")
     print(f"vcm_first_mv = {max(run['vcm'][0] for run in results) * 1e3:.3f}")
+    print(f"vcm_first_shift_mv = {abs(first_shift) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

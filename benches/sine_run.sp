@@ -1,11 +1,11 @@
 * sine_run: the whole ADC converting a coherent sine from reset and after a power-down, set up by benches/sine.py
 .include $ROOT/benches/adc_fixture.inc
 
-.param tclk=15.625n t0=39.0625n tconv=250n
-.param tpd={t0+(conversions+1)*tconv+20n}
+.param tclk=15.625n t0=39.0625n tconv=250n warmup=2
+.param tpd={t0+(conversions+warmup)*tconv+20n}
 .param frame_after={ceil((tpd+0.3u-t0+3*tclk)/tconv)}
 .param trel={t0+frame_after*tconv-3*tclk+0.5n}
-.param tstop={release ? t0+(frame_after+lead+1)*tconv+10n : t0+(conversions+1)*tconv+10n}
+.param tstop={release ? t0+(frame_after+lead+warmup)*tconv+10n : t0+(conversions+warmup)*tconv+10n}
 .csparam conversions={conversions+lead*release} tclk={tclk}
 
 * differential sine around 0.5 V, 200 ohm a side

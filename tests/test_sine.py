@@ -120,3 +120,28 @@ def test_model_codes_follow_the_input_sign():
     codes = sine.model_codes(np.array([quarter, 3 * quarter]), sar_model.Converter(), lambda volts: 0.0 * volts,
                              0.5, frequency, 0.0, 1.0)
     assert codes[0] == 767 and codes[1] == 255
+
+
+def test_model_runs_leave_out_the_kick_and_residue_decks():
+    assert "dac_settling" not in sine.MODEL_BLOCKS and "kickback" not in sine.MODEL_BLOCKS
+    assert {"ron", "track", "cdac_weights", "offset"} <= set(sine.MODEL_BLOCKS)
+
+
+def test_vcm_shift_against_the_twin():
+    record_vcm = [0.300, 0.2995, 0.301]
+    assert sine.vcm_shift([0.317, 0.301], record_vcm, [0, 2]) == pytest.approx(0.017)
+    assert sine.vcm_shift([0.2995 + 0.002], record_vcm, [1]) == pytest.approx(0.002)
+
+
+def test_vcm_shift_keeps_its_sign_either_order():
+    record_vcm = [0.300]
+    assert sine.vcm_shift([0.310, 0.285], record_vcm, [0, 0]) == pytest.approx(-0.015)
+    assert sine.vcm_shift([0.285, 0.310], record_vcm, [0, 0]) == pytest.approx(-0.015)
+    assert sine.vcm_shift([0.290, 0.312], record_vcm, [0, 0]) == pytest.approx(0.012)
+    assert sine.vcm_shift([0.312, 0.290], record_vcm, [0, 0]) == pytest.approx(0.012)
+
+
+@pytest.mark.parametrize("vcm", [[], [float("nan")]])
+def test_vcm_shift_without_a_value_fails(vcm):
+    with pytest.raises(ValueError):
+        sine.vcm_shift(vcm, [0.3], [0] * len(vcm))
