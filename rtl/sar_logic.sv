@@ -70,7 +70,7 @@ module sar_logic (
     // warm-up frames
     // Leaving idle, every plate jumps from VSS to the input and pushes charge into vcm. The first
     // frame keeps the top switches closed for 20 cycles, so that the OTA settles vcm with the tops on
-    // it. In steady running, though, the lift and code charge of each frame leave vcm up to 10 mV
+    // it. In steady running, though, the lift and code charge of each frame hold vcm a few millivolts
     // lower at the sample, so the second frame converts once to reach that state. A single converting
     // frame straight from idle left vcm 17 mV off at the next sample at ss_cold.
     always_ff @(posedge clk or negedge rst_n) begin
