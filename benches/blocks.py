@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model import sar_model  # noqa: E402
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+# A transient that gives up keeps the figures measured before it stopped, so its log must not be read.
+STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|error: the transient stopped.*", re.I)
 LSB_MV = 2000.0 / sar_model.CODES
 
 # each deck and the figures the model takes from it
@@ -69,6 +71,9 @@ def run_deck(name, folder, header, netlist, params="", stem=None):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed on {stem} (exit {done.returncode}); see {log}")
+    stopped = STOPPED.search(done.stdout + done.stderr)
+    if stopped:
+        raise RuntimeError(f"ngspice stopped {stem} early ({stopped[0]}); see {log}")
     return done.stdout
 
 

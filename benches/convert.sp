@@ -2,7 +2,8 @@
 .include $ROOT/benches/adc_fixture.inc
 
 .param vd0=0.95 vd1=-0.95 vd2=0.3127 vd3=-0.0411 vd4=0.95 vd5=-0.95 vd6=0
-.param tclk=15.625n t0=39.0625n tconv=250n
+.param tclk=15.625n t0=39.0625n tconv=250n tstop={t0+8*tconv+10n}
+.csparam tstop={tstop}
 
 * input, 200 ohm a side, stepped while the previous conversion decides its bits
 * The first conversion after reset is a warm-up at mid-scale. The first four points follow it, and
@@ -30,7 +31,7 @@ vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
 * The step limit of 100 ps keeps the run near a minute a conversion; edges still get their own steps.
-.tran 100p {t0+8*tconv+10n}
+.tran 100p {tstop}
 
 * codes, read as DRDY falls (the warm-up frame raises none), against the transfer that the
 * transistors follow, code = floor(p - 0.5) with p = (vd/vref + 1)*512, whose code centres sit at p - 1
@@ -65,4 +66,19 @@ vpd pd_src 0 0
 .meas tran t_open when v(xadc.xcore.ts)={vdd/2} fall=1 td={t0+tconv}
 .meas tran t_drive when v(xadc.xcore.hold)={vdd/2} rise=1 td={t0+tconv}
 .meas tran drive_gap_ns param='(t_drive-t_open)*1e9'
+
+.control
+run
+
+* the transient must reach its stop time
+* A run that stops early prints no measures after the stop, or keeps their last values in a script.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1p
+  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
+  quit 1
+end
+
+* Quit here, because ngspice in batch mode would run the netlist's .tran again for its .meas lines.
+quit 0
+.endc
 .end

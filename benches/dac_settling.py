@@ -20,6 +20,24 @@ SAMPLE_N = TRACK_N + 4
 CODES_N = [512 >> step for step in range(10)]
 END = SAMPLE_N + 1 + HOLD * len(CODES_N)
 
+# the transient must reach its stop time, as in every whole-ADC deck
+END_CHECK = [
+    ".control",
+    "run",
+    "",
+    "* the transient must reach its stop time",
+    "* A run that stops early prints no measures after the stop, or keeps their last values in a script.",
+    "let reached = time[length(time) - 1]",
+    "if reached lt tstop - 1p",
+    '  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"',
+    "  quit 1",
+    "end",
+    "",
+    "* Quit here, because ngspice in batch mode would run the netlist's .tran again for its .meas lines.",
+    "quit 0",
+    ".endc",
+]
+
 SIGNALS = ["sample_l", "idle_b", "strobe_l", "sleep_l", "en_b", "lift"] + [f"dac{bit}" for bit in range(9, -1, -1)]
 
 
@@ -117,7 +135,9 @@ def deck():
         "* top difference, for the bench only",
         "bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)",
         ".save v(diff) v(strobe_l) v(xcore.topp) v(xcore.topn) " + " ".join(f"v(xcore.{net})" for net in gate_nets()),
-        f".tran 50p {rising(END) + 1:.4f}n",
+        f".param tstop={rising(END) + 1:.4f}n",
+        ".csparam tstop={tstop}",
+        ".tran 50p {tstop}",
         "",
         "* top difference as the logic's strobe starts to rise, and once settled two cycles later",
         "* The comparator's kick cancellation moves the tops from the clock's first edge, so a reading taken",
@@ -142,7 +162,7 @@ def deck():
     for name in names[1:]:
         worst = f"max({worst},abs(res_{name}))"
     lines += [f".meas tran residue_lsb param='{worst}'", ""]
-    lines += skew_measures() + [""] + floor_measures() + [".end", ""]
+    lines += skew_measures() + [""] + floor_measures() + [""] + END_CHECK + [".end", ""]
     return "\n".join(lines)
 
 

@@ -35,7 +35,9 @@ xcore vdda vddd vref 0 vinp vinn ibias clk rst_n pd
 * top difference, for the bench only
 bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)
 .save v(diff) v(strobe_l) v(xcore.topp) v(xcore.topn) v(xcore.pgp9) v(xcore.ngp9) v(xcore.pgn9) v(xcore.ngn9) v(xcore.pgp8) v(xcore.ngp8) v(xcore.pgn8) v(xcore.ngn8) v(xcore.pgp7) v(xcore.ngp7) v(xcore.pgn7) v(xcore.ngn7) v(xcore.pgp6) v(xcore.ngp6) v(xcore.pgn6) v(xcore.ngn6) v(xcore.pgp5) v(xcore.ngp5) v(xcore.pgn5) v(xcore.ngn5) v(xcore.gp4) v(xcore.gn4) v(xcore.gp3) v(xcore.gn3) v(xcore.gp2) v(xcore.gn2) v(xcore.gp1) v(xcore.gn1) v(xcore.gp0) v(xcore.gn0)
-.tran 50p 704.1250n
+.param tstop=704.1250n
+.csparam tstop={tstop}
+.tran 50p {tstop}
 
 * top difference as the logic's strobe starts to rise, and once settled two cycles later
 * The comparator's kick cancellation moves the tops from the clock's first edge, so a reading taken
@@ -145,4 +147,19 @@ bdiff diff 0 v=v(xcore.topp)-v(xcore.topn)
 .meas tran topp_min1 min v(xcore.topp) from=218.7500n to=703.1250n
 .meas tran topn_min1 min v(xcore.topn) from=218.7500n to=703.1250n
 .meas tran top_min_v param='min(min(topp_min0,topn_min0),min(topp_min1,topn_min1))'
+
+.control
+run
+
+* the transient must reach its stop time
+* A run that stops early prints no measures after the stop, or keeps their last values in a script.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1p
+  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
+  quit 1
+end
+
+* Quit here, because ngspice in batch mode would run the netlist's .tran again for its .meas lines.
+quit 0
+.endc
 .end

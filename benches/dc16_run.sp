@@ -1,7 +1,8 @@
 * dc16 point: two conversions of one DC input, vd set by benches/dc16.py
 .include $ROOT/benches/adc_fixture.inc
 
-.param tclk=15.625n t0=39.0625n tconv=250n
+.param tclk=15.625n t0=39.0625n tconv=250n tstop={t0+2*tconv+10n}
+.csparam tstop={tstop}
 
 vinp vinp_src 0 {0.5+vd/2}
 vinn vinn_src 0 {0.5-vd/2}
@@ -10,7 +11,7 @@ vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
-.tran 100p {t0+2*tconv+10n}
+.tran 100p {tstop}
 
 * the first conversion is a warm-up without DRDY, so the one DRDY is the second conversion
 .meas tran code find v(code) when v(drdy)={vdd/2} fall=1
@@ -20,4 +21,19 @@ vpd pd_src 0 0
 .meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
 .meas tran top_min min v(xadc.xcore.topp) from={t0+tconv} to={t0+2*tconv}
 .meas tran topn_min min v(xadc.xcore.topn) from={t0+tconv} to={t0+2*tconv}
+
+.control
+run
+
+* the transient must reach its stop time
+* A run that stops early prints no measures after the stop, or keeps their last values in a script.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1p
+  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
+  quit 1
+end
+
+* Quit here, because ngspice in batch mode would run the netlist's .tran again for its .meas lines.
+quit 0
+.endc
 .end

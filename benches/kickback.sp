@@ -84,6 +84,14 @@ foreach state 1 2
     alterparam vtrial = $&mid
     reset
     tran 5p $&tend
+
+    * the transient must reach its stop time
+    let reached = time[length(time) - 1]
+    if reached lt tend - 1p
+      echo "error: the transient stopped at $&reached s, short of its stop time of $&tend s"
+      quit 1
+    end
+
     let before = 1e9
     let latch = 0
     let common = 0

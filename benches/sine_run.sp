@@ -7,6 +7,7 @@
 .param trel={t0+frame_after*tconv-3*tclk+0.5n}
 .param tstop={release ? t0+(frame_after+lead+1)*tconv+10n : t0+(conversions+1)*tconv+10n}
 .csparam conversions={conversions+lead*release} tclk={tclk}
+.csparam tstop={tstop}
 
 * differential sine around 0.5 V, 200 ohm a side
 vinp vinp_src 0 sin(0.5 {amplitude/2} {frequency} 0 0 {phase_deg})
@@ -24,6 +25,15 @@ vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+0.2n} {vdd*release} {trel} {vdd*release} {trel
 .control
 save v(code) v(drdy) v(vdda) v(xadc.xcore.ts) v(xadc.xcore.vcm)
 run
+
+* the transient must reach its stop time
+* A run that stops early prints no measures after the stop, or keeps their last values in a script.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1p
+  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
+  quit 1
+end
+
 let half = v(vdda)[0]/2
 
 * Each flagged code with its own sampling instant, the opening of the top switches eleven cycles

@@ -17,10 +17,20 @@ vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 pwl(0 {vdd} {trel1} {vdd} {trel1+0.2n} 0 {tpd2} 0 {tpd2+0.2n} {vdd} {trel2} {vdd} {trel2+0.2n} 0)
 
 .tran 100p {trel2+1.05u} 0 250p
+.csparam tstop={trel2+1.05u}
 
 .control
 save v(code) v(drdy) v(vdda) v(xadc.xcore.vcm)
 run
+
+* the transient must reach its stop time
+* A run that stops early prints no measures after the stop, or keeps their last values in a script.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1p
+  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
+  quit 1
+end
+
 let half = v(vdda)[0]/2
 set worst_wake = 0
 set flagged_bad = 0

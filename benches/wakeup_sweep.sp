@@ -37,6 +37,15 @@ vpd pd_src 0 pwl(0 {vdd} {trel1} {vdd} {trel1+0.2n} 0 {tpd2} 0 {tpd2+0.2n} {vdd}
 .control
 save v(code) v(drdy) v(vdda) v(xadc.xcore.vcm)
 tran 100p $&tstop 0 250p
+
+* the transient must reach its stop time
+* A run that stops early prints no measures after the stop, or keeps their last values in a script.
+let reached = time[length(time) - 1]
+if reached lt tstop - 1p
+  echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
+  quit 1
+end
+
 let half = v(vdda)[0]/2
 
 * steady code, the seventh after the first release and the last before the power-down
