@@ -107,6 +107,9 @@ cw_n6 n6 vss 5f
 cw_n5 n5 vss 5f
 cw_ns ns vss 5f
 cw_outp outp vss 5f
+* outn is a pin of the comparator like outp and gets the same estimate, although nothing takes it.
+* Bare, it was pushed to 1.17 V by outp's rising edge at every decision (ss_cold).
+cw_outn outn vss 5f
 .ends sar_core
 
 .subckt sar_adc vdda vddd vref vss vinp vinn ibias clk rst_n pd
@@ -130,4 +133,7 @@ abridge_out [dsample didle dstrobe dsleep den dlift dd9 dd8 dd7 dd6 dd5 dd4 dd3 
 xcore vdda vddd vref vss vinp vinn ibias clk rst_n pd
 + clk_in rst_in pd_in cmp_in
 + sample_l idle_b strobe_l sleep_l en_b lift dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 sar_core
+
+* the decision's route to the logic and its input flop, which the bridge does not load
+cw_cmp_in cmp_in vss 5f
 .ends sar_adc
