@@ -1,14 +1,14 @@
 * alternate: whole ADC with its input swinging between +0.95 and -0.95 FS from frame to frame
 .include $ROOT/benches/adc_fixture.inc
 
-.param vd=0.95 tclk=15.625n t0=39.0625n tconv=250n tedge=1n tstop={t0+8*tconv+10n}
+.param vd=0.95 tclk=15.625n t0=39.0625n tconv=250n tedge=1n tstop={t0+9*tconv+10n}
 .csparam tstop={tstop}
 
 * input, 200 ohm a side, stepped in the middle of each frame while it decides its bits
-* Frames 1 to 4 and 6 follow the other input, and frames 5 and 7 repeat the one before them.
-*   frame  0 (warm-up)  1  2  3  4  5  6  7
-*   input  +            -  +  -  +  +  -  -
-.param tmid={t0+tconv/2}
+* Flagged frames 1 to 4 and 6 follow the other input, and frames 5 and 7 repeat the one before them.
+*   frame  tracking  warm-up  1  2  3  4  5  6  7
+*   input  +         +        -  +  -  +  +  -  -
+.param tmid={t0+3*tconv/2}
 vinp vinp_src 0 pwl(0 {0.5+vd/2}
 + {tmid+0*tconv} {0.5+vd/2} {tmid+0*tconv+tedge} {0.5-vd/2}
 + {tmid+1*tconv} {0.5-vd/2} {tmid+1*tconv+tedge} {0.5+vd/2}
@@ -29,7 +29,7 @@ vpd pd_src 0 0
 
 .tran 100p {tstop}
 
-* codes of frames 1 to 7, read as DRDY falls (the warm-up frame raises none)
+* codes of frames 1 to 7, read as DRDY falls (the warm-up frames raise none)
 .meas tran code1 find v(code) when v(drdy)={vdd/2} fall=1
 .meas tran code2 find v(code) when v(drdy)={vdd/2} fall=2
 .meas tran code3 find v(code) when v(drdy)={vdd/2} fall=3

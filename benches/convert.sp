@@ -2,28 +2,29 @@
 .include $ROOT/benches/adc_fixture.inc
 
 .param vd0=0.95 vd1=-0.95 vd2=0.3127 vd3=-0.0411 vd4=0.95 vd5=-0.95 vd6=0
-.param tclk=15.625n t0=39.0625n tconv=250n tstop={t0+8*tconv+10n}
+.param tclk=15.625n t0=39.0625n tconv=250n tstop={t0+9*tconv+10n}
 .csparam tstop={tstop}
 
 * input, 200 ohm a side, stepped while the previous conversion decides its bits
-* The first conversion after reset is a warm-up at mid-scale. The first four points follow it, and
-* the input moves by up to 1.9 V from frame to frame. The last three are read after 1.25 us of running.
+* The two warm-up frames after reset, one tracking and one converting, see mid-scale. The first four
+* points follow them, and the input moves by up to 1.9 V from frame to frame. The last three are read
+* after 1.5 us of running.
 vinp vinp_src 0 pwl(0 0.5
-+ {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5+vd0/2}
-+ {t0+2*tconv-150n} {0.5+vd0/2} {t0+2*tconv-149n} {0.5+vd1/2}
-+ {t0+3*tconv-150n} {0.5+vd1/2} {t0+3*tconv-149n} {0.5+vd2/2}
-+ {t0+4*tconv-150n} {0.5+vd2/2} {t0+4*tconv-149n} {0.5+vd3/2}
-+ {t0+5*tconv-150n} {0.5+vd3/2} {t0+5*tconv-149n} {0.5+vd4/2}
-+ {t0+6*tconv-150n} {0.5+vd4/2} {t0+6*tconv-149n} {0.5+vd5/2}
-+ {t0+7*tconv-150n} {0.5+vd5/2} {t0+7*tconv-149n} {0.5+vd6/2})
++ {t0+2*tconv-150n} 0.5 {t0+2*tconv-149n} {0.5+vd0/2}
++ {t0+3*tconv-150n} {0.5+vd0/2} {t0+3*tconv-149n} {0.5+vd1/2}
++ {t0+4*tconv-150n} {0.5+vd1/2} {t0+4*tconv-149n} {0.5+vd2/2}
++ {t0+5*tconv-150n} {0.5+vd2/2} {t0+5*tconv-149n} {0.5+vd3/2}
++ {t0+6*tconv-150n} {0.5+vd3/2} {t0+6*tconv-149n} {0.5+vd4/2}
++ {t0+7*tconv-150n} {0.5+vd4/2} {t0+7*tconv-149n} {0.5+vd5/2}
++ {t0+8*tconv-150n} {0.5+vd5/2} {t0+8*tconv-149n} {0.5+vd6/2})
 vinn vinn_src 0 pwl(0 0.5
-+ {t0+1*tconv-150n} 0.5 {t0+1*tconv-149n} {0.5-vd0/2}
-+ {t0+2*tconv-150n} {0.5-vd0/2} {t0+2*tconv-149n} {0.5-vd1/2}
-+ {t0+3*tconv-150n} {0.5-vd1/2} {t0+3*tconv-149n} {0.5-vd2/2}
-+ {t0+4*tconv-150n} {0.5-vd2/2} {t0+4*tconv-149n} {0.5-vd3/2}
-+ {t0+5*tconv-150n} {0.5-vd3/2} {t0+5*tconv-149n} {0.5-vd4/2}
-+ {t0+6*tconv-150n} {0.5-vd4/2} {t0+6*tconv-149n} {0.5-vd5/2}
-+ {t0+7*tconv-150n} {0.5-vd5/2} {t0+7*tconv-149n} {0.5-vd6/2})
++ {t0+2*tconv-150n} 0.5 {t0+2*tconv-149n} {0.5-vd0/2}
++ {t0+3*tconv-150n} {0.5-vd0/2} {t0+3*tconv-149n} {0.5-vd1/2}
++ {t0+4*tconv-150n} {0.5-vd1/2} {t0+4*tconv-149n} {0.5-vd2/2}
++ {t0+5*tconv-150n} {0.5-vd2/2} {t0+5*tconv-149n} {0.5-vd3/2}
++ {t0+6*tconv-150n} {0.5-vd3/2} {t0+6*tconv-149n} {0.5-vd4/2}
++ {t0+7*tconv-150n} {0.5-vd4/2} {t0+7*tconv-149n} {0.5-vd5/2}
++ {t0+8*tconv-150n} {0.5-vd5/2} {t0+8*tconv-149n} {0.5-vd6/2})
 
 * clock, reset released before the second edge, power-down low
 vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
@@ -33,7 +34,7 @@ vpd pd_src 0 0
 * The step limit of 100 ps keeps the run near a minute a conversion; edges still get their own steps.
 .tran 100p {tstop}
 
-* codes, read as DRDY falls (the warm-up frame raises none), against the transfer that the
+* codes, read as DRDY falls (the warm-up frames raise none), against the transfer that the
 * transistors follow, code = floor(p - 0.5) with p = (vd/vref + 1)*512, whose code centres sit at p - 1
 .meas tran code0 find v(code) when v(drdy)={vdd/2} fall=1
 .meas tran code1 find v(code) when v(drdy)={vdd/2} fall=2
@@ -55,16 +56,16 @@ vpd pd_src 0 0
 .meas tran steady_shift_lsb param='max(abs(code4-code0),abs(code5-code1))'
 
 * top nodes over the measured conversions, design-review findings 1 and 2
-.meas tran lsbp_min min v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+8*tconv}
-.meas tran lsbp_max max v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+8*tconv}
-.meas tran lsbn_min min v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+8*tconv}
-.meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+8*tconv}
-.meas tran topp_min min v(xadc.xcore.topp) from={t0+tconv} to={t0+8*tconv}
-.meas tran topn_min min v(xadc.xcore.topn) from={t0+tconv} to={t0+8*tconv}
+.meas tran lsbp_min min v(xadc.xcore.xcdac.lsbp) from={t0+2*tconv} to={t0+9*tconv}
+.meas tran lsbp_max max v(xadc.xcore.xcdac.lsbp) from={t0+2*tconv} to={t0+9*tconv}
+.meas tran lsbn_min min v(xadc.xcore.xcdac.lsbn) from={t0+2*tconv} to={t0+9*tconv}
+.meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+2*tconv} to={t0+9*tconv}
+.meas tran topp_min min v(xadc.xcore.topp) from={t0+2*tconv} to={t0+9*tconv}
+.meas tran topn_min min v(xadc.xcore.topn) from={t0+2*tconv} to={t0+9*tconv}
 
 * top switch off to the first driver edge, design-review finding 6
-.meas tran t_open when v(xadc.xcore.ts)={vdd/2} fall=1 td={t0+tconv}
-.meas tran t_drive when v(xadc.xcore.hold)={vdd/2} rise=1 td={t0+tconv}
+.meas tran t_open when v(xadc.xcore.ts)={vdd/2} fall=1 td={t0+2*tconv}
+.meas tran t_drive when v(xadc.xcore.hold)={vdd/2} rise=1 td={t0+2*tconv}
 .meas tran drive_gap_ns param='(t_drive-t_open)*1e9'
 
 .control

@@ -1,7 +1,7 @@
-* dc16 point: two conversions of one DC input, vd set by benches/dc16.py
+* dc16 point: two conversions of one DC input after the tracking frame, vd set by benches/dc16.py
 .include $ROOT/benches/adc_fixture.inc
 
-.param tclk=15.625n t0=39.0625n tconv=250n tstop={t0+2*tconv+10n}
+.param tclk=15.625n t0=39.0625n tconv=250n tstop={t0+3*tconv+10n}
 .csparam tstop={tstop}
 
 vinp vinp_src 0 {0.5+vd/2}
@@ -13,14 +13,14 @@ vpd pd_src 0 0
 
 .tran 100p {tstop}
 
-* the first conversion is a warm-up without DRDY, so the one DRDY is the second conversion
+* the two warm-up frames raise no DRDY, so the one DRDY is the third frame's
 .meas tran code find v(code) when v(drdy)={vdd/2} fall=1
-.meas tran lsbp_min min v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
-.meas tran lsbp_max max v(xadc.xcore.xcdac.lsbp) from={t0+tconv} to={t0+2*tconv}
-.meas tran lsbn_min min v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
-.meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+tconv} to={t0+2*tconv}
-.meas tran top_min min v(xadc.xcore.topp) from={t0+tconv} to={t0+2*tconv}
-.meas tran topn_min min v(xadc.xcore.topn) from={t0+tconv} to={t0+2*tconv}
+.meas tran lsbp_min min v(xadc.xcore.xcdac.lsbp) from={t0+2*tconv} to={t0+3*tconv}
+.meas tran lsbp_max max v(xadc.xcore.xcdac.lsbp) from={t0+2*tconv} to={t0+3*tconv}
+.meas tran lsbn_min min v(xadc.xcore.xcdac.lsbn) from={t0+2*tconv} to={t0+3*tconv}
+.meas tran lsbn_max max v(xadc.xcore.xcdac.lsbn) from={t0+2*tconv} to={t0+3*tconv}
+.meas tran top_min min v(xadc.xcore.topp) from={t0+2*tconv} to={t0+3*tconv}
+.meas tran topn_min min v(xadc.xcore.topn) from={t0+2*tconv} to={t0+3*tconv}
 
 .control
 run

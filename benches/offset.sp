@@ -36,6 +36,8 @@ cw_outp outp 0 5f
 save v(outp) v(outn)
 
 * bisection
+* A 50 ps step limit moves a draw's offset by 0.06 mV at most against 10 ps (ff_hot and ss_cold), at a
+* third of the CPU time.
 * Every vector the loop updates must exist before the first transient, so that each update
 * lands in the constant plot and not in that transient's own.
 let low = -30m
@@ -50,7 +52,7 @@ while step < steps
   let mid = (low + upper)/2
   alterparam vdiff = $&mid
   reset
-  tran 10p $&tend
+  tran 50p $&tend
   let pend = 1e9
   let nend = 1e9
   meas tran pend find v(outp) at=$&tread

@@ -9,7 +9,7 @@
 * first release, the power-down after 2.1 us of converting, and the second release
 .param trel1={tedge+phase} tpd2={trel1+2.1u}
 .param edge2={2+ceil((tpd2+pdlen-tedge)/tclk)}
-.param trel2={(edge2+0.5)*tclk+phase} tstop={trel2+1.4u}
+.param trel2={(edge2+0.5)*tclk+phase} tstop={trel2+1.6u}
 
 * A stopped clock gives its last edge within a cycle of PD rising and starts again four cycles
 * ahead of the release edge. The running clock is the same two sources back to back.
@@ -48,7 +48,7 @@ end
 
 let half = v(vdda)[0]/2
 
-* steady code, the seventh after the first release and the last before the power-down
+* steady code, the sixth after the first release and the last before the power-down
 meas tran reference_code find v(code) at=$&tpd2
 meas tran vcm_release find v(xadc.xcore.vcm) at=$&trel2
 let vcm_release_mv = vcm_release*1e3
