@@ -52,7 +52,7 @@ def test_codes_off_the_transfer_show_in_the_error(tmp_path):
 def test_a_missing_frame_leaves_no_figure(tmp_path):
     # the seventh DRDY falls after the stop time
     text = BENCH.read_text().replace(".include $ROOT/benches/adc_fixture.inc", KNOWN.format(steps="1n 25")
-                                     .replace("pulse(0 {vdd} 200n", "pulse(0 {vdd} 450n"))
+                                     .replace("pulse(0 {vdd} 200n", "pulse(0 {vdd} 700n"))
     code, figures = run_deck(tmp_path, text, timeout=60)
     assert "code7" not in figures
     assert "alternate_shift_lsb" not in figures

@@ -10,7 +10,8 @@ BENCH = ROOT / "benches" / "offset.sp"
 # plain stand-ins for the kit cells that the bench loads it with.
 KNOWN = """
 .param vdd=1.2 shift={shift}
-.subckt comparator vdda vss inp inn clk outp outn
+.subckt comparator vdda vss inp inn clk outp outn ibias
+rbias ibias vss 1meg
 bclock on vss v=0.5*(1 + tanh(50*(v(clk) - 0.6)))
 bsign up vss v=0.5*(1 + tanh(1e6*(v(inp) - v(inn) - shift)))
 bp outp vss v=1.2*v(on)*v(up)
@@ -27,7 +28,7 @@ rx x vss 1meg
 
 
 def run(tmp_path, shift, known=KNOWN):
-    lines = BENCH.read_text().splitlines(keepends=True)
+    lines = BENCH.read_text().replace(".include $ROOT/benches/bias_fixture.inc", "").splitlines(keepends=True)
     return run_deck(tmp_path, lines[0] + known.format(shift=shift) + "".join(lines[1:]))
 
 
