@@ -31,8 +31,8 @@ vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
-* The step limit of 100 ps keeps the run near a minute a conversion; edges still get their own steps.
-.tran 100p {tstop}
+* A 200 ps step limit reads the same codes as 100 ps for less CPU; edges still get their own steps.
+.tran 200p {tstop}
 
 * codes, read as DRDY falls (the warm-up frames raise none), against the transfer that the
 * transistors follow, code = floor(p - 0.5) with p = (vd/vref + 1)*512, whose code centres sit at p - 1

@@ -11,7 +11,9 @@ vclk clk_src 0 pulse(0 {vdd} {tclk/2-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 0
 
-.tran 100p {tstop}
+* A 200 ps step limit reads the same code and top minima within 0.1 mV as 100 ps (ss_cold, +0.31 V)
+* for 17 % less CPU; edges still get their own steps.
+.tran 200p {tstop}
 
 * the two warm-up frames raise no DRDY, so the one DRDY is the third frame's
 .meas tran code find v(code) when v(drdy)={vdd/2} fall=1
