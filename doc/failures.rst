@@ -134,7 +134,7 @@ Gain loss from the comparator's kickback
    Balancing the PMOS and NMOS drivers was the other lever. It was not taken, because their ratio moves
    with process, supply and temperature (the sign of the error flipped at ff, 85 C and 1.08 V).
 
-Comparator offset at ff_hot (not met)
+Comparator offset at ff_hot
    The offset bench (``benches/offset.sp``, a bisection within each mismatch sample) gave a 3-sigma offset
    of 20 mV at ff_hot over 10 samples, against the plan's budget of 3 mV sigma (9 mV at 3 sigma). It met
    the budget at tt (8.9 mV) and ss_cold (3.6 mV). Turning mismatch off for all but one group of devices
@@ -167,6 +167,9 @@ Comparator offset at ff_hot (not met)
    -9.3 mV (2.55 ns), and NMOS 1.5/0.4 um with PMOS 3/0.4 um -13.7 mV (2.75 ns). With the integration
    capacitors in place the input pair's own 1.9 mV and the latch share the offset, so no latch size
    reaches 9 mV, and the design is unchanged.
+
+   The row was met in the end by the gain that the noise redesign gave the pair (see "Comparator noise on
+   the transient S-curve at ff_hot" below).
 
 On-resistance deck stalling at ss_cold
    The first ``ron`` deck read the switch resistance with ``.meas ... find par('...')``. At tt it ran in
@@ -233,3 +236,60 @@ Model lagging the transistors by 2 ns on a sine
    slopes and the other on falling ones. The top switch (342 ohm at ss_cold) is in series too, because
    each top's share of the sampled charge flows through it. The ``track`` bench now measures the whole
    network's delay while tracking (3.77 ns at ss_cold), and the model takes it.
+
+Comparator noise on the transient S-curve at ff_hot
+   The ``.noise`` estimate held the input_noise row at 0.41 mV, but the transient S-curve gave 0.61 mV at
+   the comparator at ff_hot, about 0.74 mV at the converter's input against 0.5 mV. The tail was a switch
+   at full drive, so at ff_hot (1.32 V, low thresholds) the pair ran with a large overdrive and a low gm/I,
+   the drains reached the latch's threshold 0.44 ns after the tail turned on, and the gain to the drains
+   was only 3.6. The tail now copies a 2 uA bias a hundred times, the pair is 48 um, the integration
+   capacitors 54 fF and the latch twice as wide (``doc/comparator.rst``). A 450-decision S-curve gave
+   0.31 mV at ff_hot and 0.235 mV at tt, and the decision at ss_cold takes 2.6 ns. The same gain took the
+   offset at ff_hot from 3.7 to 1.8 mV sigma over 100 draws, which brings comparator_offset within 9 mV
+   at every corner.
+
+Kick replica sized for the narrower pair
+   With the pair at 48 um and the replica still 11 um, the code-dependent kick at the decision read
+   +0.40 mV at ss_cold and +0.80 mV at the ss, -40 C, 1.32 V crossing. At 22 um, with its inverter and
+   precharge device doubled, ff_hot over-cancelled to -0.72 mV. 16 um gives -0.23 mV at ff_hot, +0.34 mV
+   at ss_cold and +0.38 mV at the crossing.
+
+S-curve decisions alternating at ss_cold
+   A short S-curve at ss_cold on the new comparator returned exactly half of its decisions to each side at
+   every level. The bench kept the clock low for only 1.8 ns between strobes, too short for the reset
+   devices to clear the larger drains at ss_cold, so each decision started from the last one. The
+   converter's own clock leaves 7.8 ns. With 5 ns low the same run resolved the noise (0, 76 and 150 of
+   150 decisions at -0.5, 0 and +0.5 mV).
+
+vcm off at the first flagged sample
+   The first frame after idle converted straight from the idle state. The plates jump from VSS with the
+   tops on vcm, and the floating tops carry about a quarter of each sample's error into the next frame, so
+   after reset the first flagged sample at ss_cold was 17 mV high and after a long power-down about 9 mV
+   low, which puts about 0.85 LSB on a code near full scale. A tracking-only first frame alone left
+   +5.3 mV, because in steady running each frame's lift and code hold vcm a few mV lower at the sample
+   than tracking does. The logic now tracks for one whole frame after idle and converts a warm-up frame
+   without DRDY before the first flagged one, which lands 0.78 us after a release. The Vcm OTA was not
+   made faster, since that costs tail current.
+
+Wakeup vcm measure read as zero
+   The first version of the wakeup bench's vcm figure used ``t_1``, but a measure inside ``foreach`` keeps
+   the literal name ``t_k``. The ``let`` failed, the stale value printed 0 mV, and signoff voided the run on
+   the ngspice error. The deck now reads ``t_k`` and prints no figure unless the sample lies between the
+   release and its DRDY.
+
+Whole-ADC transient stopping at ss_cold
+   The design review saw a whole-ADC run at ss_cold stop with "timestep too small" as the SR latch flipped,
+   with the input alternating between +-0.95 FS from frame to frame. About 25 runs of that input here,
+   with shifted edges, other step limits and integration methods, all ran to their stop time, so the cause
+   is not proven. What they showed is that the comparator's unloaded outn was pushed to 1.17 V at every
+   flip (VDDA 1.08 V) and the decision's route to the logic rang from -0.13 to 1.22 V behind the bridge,
+   which loads nothing. Both now carry 5 fF, as outp did, and peak at 1.14 V and 1.15 V. The ``alternate``
+   bench keeps the case at ss_cold as a row.
+
+Stopped transients printing old figures
+   A ``.control`` script carries on after an aborted transient, and a failed measure keeps its last value,
+   so a stopped run could print figures from before the stop. Every whole-ADC deck now compares its last
+   time point with its stop time and quits with an error when it falls short, and the block runner also
+   refuses a log with ngspice's abort messages. Adding the ``.control`` block showed a second hazard: in
+   batch mode a deck with both ``.control`` and ``.meas`` lines runs its ``.tran`` twice, so the decks end
+   their scripts with ``quit 0``.
