@@ -126,10 +126,12 @@ build/characterise/powerdown-%.log: $(COSIM) layout
 	@rm -rf build/characterise/powerdown-$* && mkdir -p build/characterise
 	-$(CHARACTERISE) powerdown --corner ff_hot --at temp=$(subst m,-,$*) --out build/characterise/powerdown-$* > $@ 2>&1
 
-# comparator noise from a transient S-curve at ff_hot beside the noise bench's estimate, about half an
-# hour on two cores; it reads the drawn CDAC (make layout) and leaves its table in build/scurve/spec
+# comparator noise from a 2100-decision S-curve beside the noise bench's estimate, about 45 minutes of
+# CPU a corner; it reads the drawn CDAC (make layout) and leaves its table in build/scurve-CORNER/spec
+SCURVE_CORNER ?= ff_hot
 scurve: | build/layout/cdac.gds
-	signoff sim benches/scurve.toml noise scurve --corner ff_hot -j 1 --out build/scurve 2>&1 | tee build/scurve.log
+	SCURVE_JOBS=2 signoff sim benches/scurve.toml noise scurve_record --corner $(SCURVE_CORNER) -j 1 \
+		--out build/scurve-$(SCURVE_CORNER) 2>&1 | tee build/scurve-$(SCURVE_CORNER).log
 
 # one model run at one corner, the logic testbench, and the logic through OpenROAD
 # signoff takes no single sample, so this runs two draws and the first is the one to read

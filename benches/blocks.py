@@ -72,11 +72,20 @@ def run_deck(name, folder, header, netlist, params="", stem=None):
     return done.stdout
 
 
+def run_block(name, folder, header, netlist):
+    """One block's log: its deck, or for the noise the estimate that benches/noise.py prints."""
+    if name == "noise":
+        import noise
+
+        return noise.estimate(folder, header, netlist)
+    return run_deck(name, folder, header, netlist)
+
+
 def run_blocks(folder, header, netlist, names=tuple(BLOCKS), jobs=len(BLOCKS)):
-    """Block decks side by side, and their figures by block."""
+    """Block runs side by side, and their figures by block."""
     names = list(names)
     with ThreadPoolExecutor(max(1, min(jobs, len(names)))) as pool:
-        logs = list(pool.map(lambda name: run_deck(name, folder, header, netlist), names))
+        logs = list(pool.map(lambda name: run_block(name, folder, header, netlist), names))
     return {name: read_measures(log, BLOCKS[name]) for name, log in zip(names, logs)}
 
 

@@ -12,18 +12,28 @@ from pathlib import Path
 import numpy as np
 from scipy.special import ndtr, ndtri
 
+import blocks
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS_MV = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
 DECISIONS = 300
+PERIOD = 5e-9
+HIGH = 3.2e-9
 SAMPLE_TIME = 10e-12
 NOISE_FREQUENCY = 100e6
 SENSE_OHMS = 1e3
 
-# devices with a noise source, and the lead that carries it
-GATE_SOURCES = {"comparator_input": ("xinp", "xinn"), "comparator": ("xlpp", "xlpn", "xlnp", "xlnn")}
-DRAIN_SOURCES = {"comparator": ("xrdp", "xrdn", "xrlp", "xrln")}
-LATCH = ("xlpp", "xlpn", "xlnp", "xlnn")
-GROUPS = {"pair": ("xinp", "xinn"), "reset": ("xrdp", "xrdn", "xrlp", "xrln"), "latch": LATCH}
+# Devices with a noise source, by group: the subcircuit that holds them, the lead whose series
+# source carries their noise (2 gate, 1 drain), and the devices in mirrored pairs (topp's side
+# first). A new device is added to its group's pairs; sizing_decks and densities read them here.
+GATE, DRAIN = 2, 1
+SOURCES = {
+    "pair": ("comparator_input", GATE, (("xinp", "xinn"),)),
+    "reset": ("comparator", DRAIN, (("xrdp", "xrdn"), ("xrlp", "xrln"))),
+    "latch": ("comparator", GATE, (("xlpp", "xlpn"), ("xlnp", "xlnn"))),
+}
+GROUPS = {group: tuple(name for pair in pairs for name in pair) for group, (_, _, pairs) in SOURCES.items()}
+LATCH = GROUPS["latch"]
 FIGURE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$", re.M)
 DECISION = re.compile(r"^decision (\d+) (\S+)\s*$", re.M)
 
@@ -46,49 +56,93 @@ def device_line(lines, name):
     raise ValueError(f"device {name} not found in the comparator")
 
 
-def with_source(line, lead):
-    """A MOS line with a noise source in series with its gate (lead 2) or drain (lead 1).
-
-    The source's steps start a third of a step late, because a step that lands on a clock edge's
-    breakpoint stops ngspice with 'timestep too small'."""
+def with_source(line, lead, waveform):
+    """A MOS line with a source in series with its gate (lead 2) or drain (lead 1)."""
     fields = line.split()
     name = fields[0]
     node = fields[lead]
     fields[lead] = f"{node}_{name}"
-    source = f"vnoise_{name} {node}_{name} {node} dc 0 trrandom(2 {{sample}} {{sample/3}} {{sigma_{name}}} 0)"
-    return [" ".join(fields), source]
+    return [" ".join(fields), f"vnoise_{name} {node}_{name} {node} dc 0 {waveform(name)}"]
 
 
-def noisy_netlist(text):
-    """The comparator as comparator_noisy, with a seeded source on every device of the decision path,
-    and its latch alone as comparator_latch_noisy for sizing. Every sigma is a parameter."""
+def random_source(name):
+    # The steps start a third of a step late, because a step that lands on a clock edge's
+    # breakpoint stops ngspice with 'timestep too small'.
+    return f"trrandom(2 {{sample}} {{sample/3}} {{sigma_{name}}} 0)"
+
+
+def quiet_source(name):
+    """A pulse of zero height, which a deck alters into its own pulse or step."""
+    return "pulse(0 0 1n 1p 1p 1p 1)"
+
+
+def noisy_netlist(text, waveform=random_source):
+    """The comparator as comparator_noisy, with a source on every listed device, and its latch alone
+    as comparator_latch_noisy for sizing. A listed device that is missing is an error."""
     cells = subcircuits(text)
     for cell in ("comparator_input", "comparator"):
         if cell not in cells:
             raise ValueError(f"subcircuit {cell} not found")
-    bodies = {}
-    for cell, (ports, lines) in cells.items():
-        lines = list(lines)
-        for name in GATE_SOURCES.get(cell, ()):
+    bodies = {cell: (ports, list(lines)) for cell, (ports, lines) in cells.items()}
+    for cell, lead, pairs in SOURCES.values():
+        lines = bodies[cell][1]
+        for name in (name for pair in pairs for name in pair):
             index = device_line(lines, name)
-            lines[index:index + 1] = with_source(lines[index], 2)
-        for name in DRAIN_SOURCES.get(cell, ()):
-            index = device_line(lines, name)
-            lines[index:index + 1] = with_source(lines[index], 1)
-        bodies[cell] = (ports, lines)
+            lines[index:index + 1] = with_source(lines[index], lead, waveform)
 
     ports, lines = bodies["comparator"]
-    lines = [line.replace(" comparator_input", " comparator_input_noisy") if line.lower().startswith("xinput")
-             else line for line in lines]
+    lines = [re.sub(r"\scomparator_input(\s|$)", r" comparator_input_noisy\1", line) for line in lines]
     latch = [line for line in lines if line.split()[0].lower().removeprefix("vnoise_") in LATCH]
-    names = [f"sigma_{name}=0" for names in list(GATE_SOURCES.values()) + list(DRAIN_SOURCES.values())
-             for name in names]
+    names = [f"sigma_{name}=0" for names in GROUPS.values() for name in names]
     return "\n".join(
         [f".param sample={SAMPLE_TIME:g} " + " ".join(names),
          ".subckt comparator_input_noisy " + " ".join(bodies["comparator_input"][0]),
          *bodies["comparator_input"][1], ".ends comparator_input_noisy",
          ".subckt comparator_noisy " + " ".join(ports), *lines, ".ends comparator_noisy",
          ".subckt comparator_latch_noisy vdda vss dp dn latp latn", *latch, ".ends comparator_latch_noisy", ""])
+
+
+def source_paths(text, instance="xdut"):
+    """Each listed device's source as ngspice names it under a comparator_noisy called instance."""
+    cells = subcircuits(text)
+    inner = [line.split()[0].lower() for line in cells["comparator"][1]
+             if re.search(r"\scomparator_input(\s|$)", line)]
+    if len(inner) != 1:
+        raise ValueError("the comparator must hold exactly one comparator_input")
+    paths = {}
+    for cell, _, pairs in SOURCES.values():
+        prefix = f"{instance}.{inner[0]}" if cell == "comparator_input" else instance
+        for name in (name for pair in pairs for name in pair):
+            paths[name] = f"v.{prefix}.vnoise_{name}"
+    return paths
+
+
+def device_models(text):
+    """The kit's model name under each listed device, as ngspice reports its noise and gm."""
+    found = {}
+    for _, (_, lines) in subcircuits(text).items():
+        for line in lines:
+            fields = line.split()
+            if fields[0].lower() in {name for names in GROUPS.values() for name in names}:
+                kind = next((field for field in fields if field.startswith("sg13_")), None)
+                if kind is None:
+                    raise ValueError(f"device {fields[0]} is not a kit MOS")
+                found[fields[0].lower()] = "n" + kind
+    missing = {name for names in GROUPS.values() for name in names} - set(found)
+    if missing:
+        raise ValueError(f"device {', '.join(sorted(missing))} not found in the comparator")
+    return found
+
+
+def drain_nodes(text):
+    """The drain node of each listed device, which tells the reset sizing which node it holds."""
+    found = {}
+    for _, (_, lines) in subcircuits(text).items():
+        for line in lines:
+            fields = line.split()
+            if fields[0].lower() in GROUPS["reset"]:
+                found[fields[0].lower()] = fields[1]
+    return found
 
 
 # source sizes
@@ -100,9 +154,16 @@ def source_sigma(density, sample_time=SAMPLE_TIME):
     return math.sqrt(density / (2 * sample_time))
 
 
-def sizing_decks(header, netlist, vdrain):
+def reset_pairs(text):
+    """Each mirrored pair of reset devices with the nodes that it holds, by its first device."""
+    nodes = drain_nodes(text)
+    return {first: (nodes[first], nodes[second]) for first, second in SOURCES["reset"][2]}
+
+
+def sizing_decks(header, netlist, vdrain, models, held):
     """Decks whose logs give each device's density: the pair with its drains held, the comparator in
-    reset, and the latch held at the hand-over. Each prints its noise plot whole."""
+    reset, and the latch held at the hand-over. Each prints its noise plot whole, and each reset
+    deck also the whole band's noise that its devices leave on their nodes (frozen_mv)."""
     preamble = f"""* scurve sizing
 .include {header}
 .include {netlist}
@@ -127,16 +188,22 @@ print all
 .endc
 .end
 """
-    reset = {side: preamble + f"""xreset vdda 0 cip cin 0 resetp resetn comparator_noisy
+    decks = {"pair": pair}
+    for first, (plus, minus) in held.items():
+        decks[f"reset_{first}"] = preamble + f"""xreset vdda 0 cip cin 0 resetp resetn comparator_noisy
 .control
 set noisedetail
-noise v(xreset.{side}p,xreset.{side}n) vdiff {noise}
+noise v(xreset.{plus},xreset.{minus}) vdiff {noise}
 setplot noise1
 print all
+unset noisedetail
+noise v(xreset.{plus},xreset.{minus}) vdiff dec 20 1k 1t
+let frozen_mv = 1e3*onoise_total
+print frozen_mv
 .endc
 .end
-""" for side in ("d", "lat")}
-    latch = preamble + f"""xlatch vdda 0 drainp drainn latchp latchn comparator_latch_noisy
+"""
+    decks["latch"] = preamble + f"""xlatch vdda 0 drainp drainn latchp latchn comparator_latch_noisy
 vdrainp drainp 0 {vdrain:.6g}
 vdrainn drainn 0 {vdrain:.6g}
 vlatchp latchp 0 {{vdd/3}}
@@ -145,7 +212,7 @@ hlatchp lsensep 0 vlatchp {SENSE_OHMS:g}
 hlatchn lsensen 0 vlatchn {SENSE_OHMS:g}
 .control
 op
-print {" ".join(f"@n.xlatch.{name}.{model(name)}[gm]" for name in LATCH)}
+print {" ".join(f"@n.xlatch.{name}.{models[name]}[gm]" for name in LATCH)}
 set noisedetail
 noise v(lsensep,lsensen) vdiff {noise}
 setplot noise1
@@ -153,7 +220,7 @@ print all
 .endc
 .end
 """
-    return {"pair": pair, "reset_drain": reset["d"], "reset_latch": reset["lat"], "latch": latch}
+    return decks
 
 
 def window_deck(header, netlist):
@@ -187,31 +254,45 @@ print window_ps drain_end
 """
 
 
-def model(name):
-    return "nsg13_lv_pmos" if name in ("xinp", "xinn", "xlpp", "xlpn") else "nsg13_lv_nmos"
-
-
-def densities(logs):
+def densities(logs, models, held):
     """Each device's white density at its own gate (amplifying devices) or drain (switches), V^2/Hz."""
     pair = figures(logs["pair"])
     gain = lookup(pair, "onoise_spectrum") / lookup(pair, "inoise_spectrum")
-    found = {name: (lookup(pair, f"onoise_n.xpair.{name}.{model(name)}") / gain) ** 2
-             for name in GATE_SOURCES["comparator_input"]}
+    found = {name: (lookup(pair, f"onoise_n.xpair.{name}.{models[name]}") / gain) ** 2
+             for name in GROUPS["pair"]}
 
     # below the reset switch's corner its node follows the switch's own noise
-    for deck, names in (("reset_drain", ("xrdp", "xrdn")), ("reset_latch", ("xrlp", "xrln"))):
-        reset = figures(logs[deck])
-        for name in names:
-            found[name] = lookup(reset, f"onoise_n.xreset.{name}.{model(name)}") ** 2
+    for first, second in SOURCES["reset"][2]:
+        if first not in held:
+            raise ValueError(f"reset device {first} has no sizing deck")
+        reset = figures(logs[f"reset_{first}"])
+        for name in (first, second):
+            found[name] = lookup(reset, f"onoise_n.xreset.{name}.{models[name]}") ** 2
 
     latch = figures(logs["latch"])
     for name in LATCH:
-        current = lookup(latch, f"onoise_n.xlatch.{name}.{model(name)}") / SENSE_OHMS
-        gm = lookup(latch, f"@n.xlatch.{name}.{model(name)}[gm]")
+        current = lookup(latch, f"onoise_n.xlatch.{name}.{models[name]}") / SENSE_OHMS
+        gm = lookup(latch, f"@n.xlatch.{name}.{models[name]}[gm]")
         if not gm > 0:
             raise ValueError(f"{name} has no transconductance at the hand-over")
         found[name] = (current / gm) ** 2
     return found
+
+
+def frozen_noise(logs):
+    """The rms difference, in volts, that each reset pair leaves on its nodes as it opens."""
+    return {first: 1e-3 * lookup(figures(logs[f"reset_{first}"]), "frozen_mv") for first, _ in SOURCES["reset"][2]}
+
+
+def sized_sources(folder, header, netlist, text, jobs=1):
+    """Every source's density from .noise where its device matters, the frozen reset noise, and the
+    integration window with the drains' level where it ends."""
+    window = figures(run(folder, "window", window_deck(header, netlist)))
+    models, held = device_models(text), reset_pairs(text)
+    decks = sizing_decks(header, netlist, lookup(window, "drain_end"), models, held)
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        logs = dict(zip(decks, pool.map(lambda item: run(folder, f"sizing_{item[0]}", item[1]), decks.items())))
+    return densities(logs, models, held), frozen_noise(logs), window
 
 
 # decisions
@@ -275,7 +356,8 @@ def read_decisions(text, count, vdd):
     if sorted(values) != list(range(count)):
         raise ValueError(f"{len(values)} of {count} decisions read")
     outcomes = np.array([values[index] for index in range(count)])
-    if not np.all(np.isfinite(outcomes)) or np.any(np.abs(outcomes) < vdd / 2):
+    # Once the latch nodes part by a tenth of the supply, no source here can turn them back.
+    if not np.all(np.isfinite(outcomes)) or np.any(np.abs(outcomes) < vdd / 10):
         raise ValueError("a strobe left the latch undecided")
     return (outcomes > 0).astype(int)
 
@@ -287,15 +369,16 @@ def fit_scurve(levels, ones, totals, iterations=50):
     levels = np.asarray(levels, dtype=float)
     ones = np.asarray(ones, dtype=float)
     totals = np.asarray(totals, dtype=float)
-    if not (levels.shape == ones.shape == totals.shape) or levels.ndim != 1 or len(levels) < 3:
-        raise ValueError("levels, counts and totals must be three or more matching values")
+    if not (levels.shape == ones.shape == totals.shape) or levels.ndim != 1 or len(levels) < 2:
+        raise ValueError("levels, counts and totals must be two or more matching values")
     if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(ones)) and np.all(np.isfinite(totals))):
         raise ValueError("non-finite input")
     if np.any(totals <= 0) or np.any(ones < 0) or np.any(ones > totals):
         raise ValueError("counts out of range")
     fraction = ones / totals
-    if not np.any((fraction > 0) & (fraction < 1)):
-        raise ValueError("no level with mixed decisions, so the noise cannot be resolved")
+    # With one mixed level or none, the likelihood grows without end as sigma falls to zero.
+    if np.count_nonzero((fraction > 0) & (fraction < 1)) < 2:
+        raise ValueError("fewer than two levels with mixed decisions, so the noise cannot be resolved")
 
     # start from a straight line through the mixed levels' probits
     clipped = np.clip(fraction, 0.5 / totals, 1 - 0.5 / totals)
@@ -317,6 +400,21 @@ def fit_scurve(levels, ones, totals, iterations=50):
     if not slope > 0:
         raise ValueError("the decisions do not rise with the input")
     return -intercept / slope, 1 / slope
+
+
+def sigma_error(levels, totals, mu, sigma):
+    """Relative standard error of the fitted sigma, from the Fisher information of the probit fit."""
+    levels = np.asarray(levels, dtype=float)
+    totals = np.asarray(totals, dtype=float)
+    if not sigma > 0 or levels.shape != totals.shape or np.any(totals <= 0):
+        raise ValueError("bad sigma, levels or totals")
+    z = (levels - mu) / sigma
+    p = np.clip(ndtr(z), 1e-12, 1 - 1e-12)
+    weight = totals * (np.exp(-0.5 * z * z) / math.sqrt(2 * math.pi)) ** 2 / (p * (1 - p))
+    design = np.column_stack([np.ones_like(levels), levels])
+    covariance = np.linalg.inv(design.T @ (weight[:, None] * design))
+    # sigma is 1/slope, so its relative error is the slope's
+    return math.sqrt(covariance[1, 1]) * sigma
 
 
 # run
@@ -364,30 +462,50 @@ def chosen_sources(text, names):
     return chosen
 
 
+def options(arguments, environment):
+    """Levels, decisions, clock period and high time: each from SCURVE_* in the environment, else from
+    --name=value arguments, else the defaults for the full record."""
+    given = {}
+    for argument in arguments:
+        name, _, value = argument.removeprefix("--").partition("=")
+        if name not in ("levels", "decisions", "period", "high") or not value:
+            raise ValueError(f"unknown argument {argument!r}")
+        given[name] = value
+    for name in ("levels", "decisions", "period", "high"):
+        if environment.get(f"SCURVE_{name.upper()}"):
+            given[name] = environment[f"SCURVE_{name.upper()}"]
+    levels = [float(level) for level in given.get("levels", ",".join(map(str, LEVELS_MV))).split(",")]
+    decisions = int(given.get("decisions", DECISIONS))
+    period = float(given.get("period", PERIOD))
+    high = float(given.get("high", HIGH))
+    if len(levels) < 2 or decisions < 1 or not 0 < high < period:
+        raise ValueError("need two or more levels, one or more decisions and a high time inside the period")
+    return levels, decisions, period, high
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    jobs = int(os.environ.get("SCURVE_JOBS") or 2)
-    decisions = int(os.environ.get("SCURVE_DECISIONS") or DECISIONS)
-    levels = [float(level) for level in (os.environ.get("SCURVE_LEVELS") or
-                                          ",".join(map(str, LEVELS_MV))).split(",")]
-    (folder / "noisy.spice").write_text(noisy_netlist((ROOT / "spice" / "comparator.spice").read_text()))
+    jobs = int(os.environ.get("SCURVE_JOBS") or 1)
+    levels, decisions, period, high = options(sys.argv[1:], os.environ)
+    text = (ROOT / "spice" / "comparator.spice").read_text()
+    (folder / "noisy.spice").write_text(noisy_netlist(text))
+
+    # the array's kT/C and the attenuation, which refer the comparator to the converter's input
+    array = blocks.read_measures(blocks.run_deck("noise", folder, header, netlist), ("ktc_noise_mv", "atten"))
 
     # every source sized from .noise where its device matters
-    window = figures(run(folder, "window", window_deck(header, netlist)))
-    window_ps, drain_end = lookup(window, "window_ps"), lookup(window, "drain_end")
-    logs = {name: run(folder, f"sizing_{name}", text)
-            for name, text in sizing_decks(header, netlist, drain_end).items()}
-    sigmas = {name: source_sigma(density) for name, density in densities(logs).items()}
+    found, _, window = sized_sources(folder, header, netlist, text, jobs)
+    window_ps = lookup(window, "window_ps")
+    sigmas = {name: source_sigma(density) for name, density in found.items()}
     kept = chosen_sources(os.environ.get("SCURVE_SOURCES", ""), sigmas)
     sigmas = {name: value if name in kept else 0.0 for name, value in sigmas.items()}
     for name, value in sigmas.items():
         print(f"source_{name}_uv = {1e6 * value:.4g}")
 
     # decisions at each level, with a seed of its own
-    period, high = 5e-9, 3.2e-9
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         logs = list(pool.map(
             lambda item: run(folder, f"level{item[0]}", level_deck(
@@ -397,11 +515,16 @@ def main():
     for level, count in zip(levels, ones):
         print(f"level {level:+.2f} mV: {count} of {decisions} to topp")
 
-    mu, sigma = fit_scurve(levels, ones, [decisions] * len(levels))
+    totals = [decisions] * len(levels)
+    mu, sigma = fit_scurve(levels, ones, totals)
+    input_mv = math.hypot(sigma / array["atten"], array["ktc_noise_mv"])
     print(f"window_ps = {window_ps:.1f}")
     print(f"decisions = {decisions * len(levels)}")
     print(f"scurve_offset_mv = {mu:.4f}")
     print(f"scurve_sigma_mv = {sigma:.4f}")
+    print(f"scurve_sigma_error_pct = {100 * sigma_error(levels, totals, mu, sigma):.2f}")
+    print(f"ktc_noise_mv = {array['ktc_noise_mv']:.4f}")
+    print(f"input_noise_mv = {input_mv:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,84 +1,177 @@
 import math
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 from deck_runner import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise  # noqa: E402
+
 BENCH = ROOT / "benches" / "noise.sp"
 CIRCUIT = ROOT / "tests" / "cases" / "noise_known.sp"
 KT = 1.380649e-23 * 300.15
-DRAIN_RESET_MV = 1e3 * math.sqrt(2 * KT / 40e-15)
-LATCH_RESET_MV = 1e3 * math.sqrt(2 * KT / 10e-15)
 
 
-def bench_arithmetic():
-    """The bench's control lines from the comparator's pair to the total.
+# sampled kT/C, from the bench's own control lines
 
-    The second window run, which measures the gains, needs the whole comparator, so the known
-    circuit's preamble gives the gains and this takes them in its place."""
+def test_sampled_ktc_of_a_known_capacitor(tmp_path):
     text = BENCH.read_text()
-    start = text.index("* comparator input pair\nnoise")
-    end = text.index(".endc", start)
-    second = text.index("* the same window with -0.5 mV at the input", start)
-    total = text.index("* comparator total and the latch's share", second)
-    gains = "let drain_gain = tran1.drain_gain\nlet latch_gain = tran1.latch_gain\n"
-    return text[start:second] + gains + text[total:end]
-
-
-def run(tmp_path, preamble, arithmetic=None):
-    text = (CIRCUIT.read_text() + ".temp 27\n.control\n" + preamble + (arithmetic or bench_arithmetic())
-            + ".endc\n.end\n")
-    return run_deck(tmp_path, text, timeout=120)[1]
-
-
-def preamble(window_ps=100, drain_gain=4, latch_gain=8):
-    return (f"op\nlet kt = {KT}\ntran 1p 10p\nlet window_ps = {window_ps}\n"
-            f"let drain_gain = {drain_gain}\nlet latch_gain = {latch_gain}\n")
-
-
-@pytest.mark.parametrize("window_ps", [100, 400])
-def test_white_noise_over_the_window(tmp_path, window_ps):
-    figures = run(tmp_path, preamble(window_ps))
-    density = 4 * KT * 1e3
-    expected = 1e3 * math.sqrt(density / (2 * window_ps * 1e-12))
-    assert figures["pair_noise_mv"] == pytest.approx(expected, rel=0.03)
-
-
-def test_sampled_ktc(tmp_path):
-    figures = run(tmp_path, preamble())
+    start = text.index("* sampled kT/C\nnoise")
+    control = text[start:text.index(".endc", start)]
+    deck = CIRCUIT.read_text() + f".temp 27\n.control\nop\nlet kt = {KT}\n" + control + ".endc\n.end\n"
+    code, figures = run_deck(tmp_path, deck, timeout=120)
+    assert code == 0
     assert figures["ktc_noise_mv"] == pytest.approx(1e3 * math.sqrt(KT / 1e-12), rel=0.03)
+    assert figures["atten"] == pytest.approx(0.83)
 
 
-def test_reset_ktc_of_the_drains_and_the_latch(tmp_path):
-    figures = run(tmp_path, preamble(drain_gain=1, latch_gain=1))
-    assert figures["integration_reset_mv"] == pytest.approx(DRAIN_RESET_MV, rel=0.03)
-    assert figures["latch_noise_mv"] == pytest.approx(math.sqrt(2) * LATCH_RESET_MV, rel=0.03)
+# weighting of white sources by the response
+
+def flat(window=400e-12, gain=50.0, area=1e-14, points=201):
+    """A pair whose topp source has a flat response gain/window over the window, and the topn
+    source the opposite, read with a pulse of the given area: an integrate-and-dump of the input."""
+    taus = np.linspace(0.0, window, points)
+    return taus, np.full(points, area * 2 * gain / window), area
 
 
-@pytest.mark.parametrize("drain_gain, latch_gain", [(2, 8), (8, 2)])
-def test_each_reset_is_referred_through_its_own_gain(tmp_path, drain_gain, latch_gain):
-    figures = run(tmp_path, preamble(drain_gain=drain_gain, latch_gain=latch_gain))
-    integration = DRAIN_RESET_MV / drain_gain
-    latch = math.sqrt(2) * LATCH_RESET_MV / latch_gain
-    assert figures["integration_reset_mv"] == pytest.approx(integration, rel=0.03)
-    assert figures["latch_noise_mv"] == pytest.approx(latch, rel=0.03)
-    total = math.sqrt(figures["pair_noise_mv"] ** 2 + integration ** 2 + latch ** 2)
-    assert figures["comparator_noise_mv"] == pytest.approx(total, rel=0.03)
-    assert figures["latch_share"] == pytest.approx(latch ** 2 / total ** 2, rel=0.05)
-    assert figures["reset_share"] == pytest.approx(integration ** 2 / total ** 2, rel=0.05)
+@pytest.mark.parametrize("window", [200e-12, 800e-12])
+def test_flat_response_gives_the_integrate_and_dump_noise(window):
+    density, gain = 4e-17, 50.0
+    taus, responses, area = flat(window, gain)
+    variance, response = noise.impulse_variance(taus, responses, 2 * density, area)
+    # two sources of density S at a pair's gates, averaged over T: S/T at the input
+    assert math.sqrt(variance) / gain == pytest.approx(math.sqrt(density / window), rel=1e-6)
+    assert np.trapezoid(response, taus) == pytest.approx(gain, rel=1e-6)
 
 
-def test_total_refers_the_comparator_through_the_attenuation(tmp_path):
-    figures = run(tmp_path, preamble())
-    expected = math.hypot(figures["comparator_noise_mv"] / 0.83, figures["ktc_noise_mv"])
-    assert figures["input_noise_mv"] == pytest.approx(expected, rel=1e-3)
-    assert figures["comparator_noise_mv"] > figures["pair_noise_mv"]
+def test_sign_of_the_response_does_not_matter_but_its_size_does():
+    taus, responses, area = flat()
+    positive, _ = noise.impulse_variance(taus, responses, 1e-16, area)
+    negative, _ = noise.impulse_variance(taus, -responses, 1e-16, area)
+    doubled, _ = noise.impulse_variance(taus, 2 * responses, 1e-16, area)
+    assert negative == pytest.approx(positive)
+    assert doubled == pytest.approx(4 * positive)
 
 
-@pytest.mark.parametrize("missing", ["window_ps", "drain_gain", "latch_gain"])
-def test_a_missing_window_or_gain_gives_no_figure(tmp_path, missing):
-    lines = [line for line in preamble().split("\n") if not line.startswith(f"let {missing} ")]
-    figures = run(tmp_path, "\n".join(lines))
-    assert "comparator_noise_mv" not in figures
-    assert "input_noise_mv" not in figures
+def test_effective_window_of_flat_and_ramp_responses():
+    taus = np.linspace(0.0, 300e-12, 3001)
+    assert noise.effective_window(taus, np.full(len(taus), 7.0)) == pytest.approx(300e-12, rel=1e-6)
+    # (T^2/2)^2 / (T^3/3) = 3T/4, whichever way the ramp runs
+    assert noise.effective_window(taus, taus) == pytest.approx(225e-12, rel=1e-4)
+    assert noise.effective_window(taus, -taus[::-1]) == pytest.approx(225e-12, rel=1e-4)
+
+
+def test_a_response_that_peaks_early_narrows_the_window():
+    taus = np.linspace(0.0, 400e-12, 401)
+    peaked = np.where(taus < 240e-12, 1.0, 0.0)
+    assert noise.effective_window(taus, peaked) == pytest.approx(240e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("taus, responses, density, area", [
+    ([0.0, 2e-12, 1e-12], [1.0, 1.0, 1.0], 1e-17, 1e-14),
+    ([0.0, 1e-12, 2e-12], [1.0, 1.0], 1e-17, 1e-14),
+    ([0.0, 1e-12], [1.0, 1.0], 1e-17, 1e-14),
+    ([0.0, 1e-12, 2e-12], [1.0, float("nan"), 1.0], 1e-17, 1e-14),
+    ([0.0, 1e-12, 2e-12], [1.0, 1.0, 1.0], -1e-17, 1e-14),
+    ([0.0, 1e-12, 2e-12], [1.0, 1.0, 1.0], 1e-17, 0.0),
+])
+def test_garbled_responses_fail(taus, responses, density, area):
+    with pytest.raises(ValueError):
+        noise.impulse_variance(taus, responses, density, area)
+
+
+def test_groups_add_their_pairs_in_power():
+    terms = {"xinp": 3e-4, "xrdp": 1e-4, "xrlp": 2e-4, "xlpp": 0.0, "xlnp": 4e-4}
+    groups = noise.grouped(terms)
+    assert groups["pair"] == pytest.approx(3e-4)
+    assert groups["reset"] == pytest.approx(math.sqrt(5) * 1e-4)
+    assert groups["latch"] == pytest.approx(4e-4)
+
+
+def test_a_missing_term_fails():
+    with pytest.raises(KeyError):
+        noise.grouped({"xinp": 3e-4, "xrdp": 1e-4, "xlpp": 0.0, "xlnp": 4e-4})
+
+
+# responses read back
+
+def regenerating(offset, vin, gain=40.0, rate=1 / 50e-12, start=1e-9, times=None):
+    """Latch difference of an ideal regenerative comparator: gain times the net input, growing
+    exponentially from start."""
+    times = np.linspace(0.0, 2e-9, 2001) if times is None else times
+    return times, gain * (vin - offset) * np.exp(np.clip(times - start, 0, None) * rate)
+
+
+def test_observation_time_is_where_the_runs_part_by_the_level():
+    plus, minus = regenerating(0.0, 1e-4), regenerating(0.0, -1e-4)
+    expected = 1e-9 + 50e-12 * math.log(noise.DECISION_LEVEL / (40 * 1e-4))
+    assert noise.observation_time(plus, minus) == pytest.approx(expected, abs=2e-12)
+    assert noise.observation_time(minus, plus) == pytest.approx(expected, abs=2e-12)
+
+
+def test_a_latch_that_never_parts_fails():
+    flat_run = (np.linspace(0.0, 2e-9, 100), np.zeros(100))
+    with pytest.raises(ValueError, match="regenerate"):
+        noise.observation_time(flat_run, flat_run)
+
+
+def test_balance_accepts_a_balanced_base_and_reads_the_gain():
+    base, plus, minus = (regenerating(0.0, vin) for vin in (0.0, 1e-4, -1e-4))
+    balanced, decision, gain = noise.balance(0.0, base, plus, minus, after=0.0)
+    assert balanced is None
+    assert gain == pytest.approx(40 * math.exp((decision - 1e-9) / 50e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -3e-3])
+def test_balance_moves_the_input_onto_the_offset(offset):
+    base, plus, minus = (regenerating(offset, vin) for vin in (0.0, 1e-4, -1e-4))
+    balanced, _, _ = noise.balance(0.0, base, plus, minus, after=0.0)
+    assert balanced == pytest.approx(offset, rel=1e-3)
+
+
+def test_read_response_reads_wrdata_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    times = np.linspace(0.0, 1e-9, 20)
+    np.savetxt(path, np.column_stack([times, 2 * times]))
+    response = noise.read_response(path)
+    assert noise.value_at(response, 0.5e-9) == pytest.approx(1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        noise.value_at(response, 2e-9)
+
+
+@pytest.mark.parametrize("content", ["", "0 1\n1e-12 2\n", "0 x\n" * 20, "0 nan\n" * 20])
+def test_missing_short_or_garbled_responses_fail(tmp_path, content):
+    path = tmp_path / "run.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError):
+        noise.read_response(path)
+    with pytest.raises(ValueError):
+        noise.read_response(tmp_path / "absent.txt")
+
+
+# deck
+
+def test_pulses_are_set_back_and_the_input_restored():
+    deck = noise.response_deck("h.spice", "n.spice", [
+        ("a", [noise.pulse("v.xdut.vnoise_xinp", 1e-3, 1e-9)]),
+        ("b", noise.input_alters(2e-4))], stop=3e-9, vin=1e-4)
+    lines = deck.split("\n")
+    first = lines.index("wrdata run_a.txt difference")
+    assert lines[first + 1] == "alter @v.xdut.vnoise_xinp[pulse] = [ 0 0 1n 1p 1p 1p 1 ]"
+    second = lines.index("wrdata run_b.txt difference")
+    assert lines[second + 1:second + 3] == noise.input_alters(1e-4)
+    assert "vinp srcp 0 0.43005" in deck and "vinn srcn 0 0.42995" in deck
+    assert ".ic v(outp)=0 v(outn)={vdd}" in deck
+
+
+def test_pulse_is_centred_on_its_time_with_the_asked_area():
+    line = noise.pulse("v.x.vnoise_a", 2e-3, 1e-9)
+    fields = line.split("[ ")[1].split(" ]")[0].split()
+    low, high, delay, rise, fall, width = map(float, fields[:6])
+    assert high == pytest.approx(2e-3)
+    assert delay == pytest.approx(1e-9)
+    assert high * (width + (rise + fall) / 2) == pytest.approx(2e-3 * (noise.PULSE_WIDTH + noise.PULSE_EDGE))

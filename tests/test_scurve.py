@@ -53,7 +53,8 @@ def test_fit_refuses_a_falling_curve():
 @pytest.mark.parametrize("levels, ones, totals", [
     ([0.0, 0.1, 0.2], [1, 2, 301], [300, 300, 300]),
     ([0.0, 0.1, 0.2], [1, -2, 3], [300, 300, 300]),
-    ([0.0, 0.1], [10, 200], [300, 300]),
+    ([0.0], [10], [300]),
+    ([0.0, 0.1, 0.2], [0, 150, 300], [300, 300, 300]),
     ([0.0, 0.1, 0.2], [10, 200], [300, 300, 300]),
     ([0.0, float("nan"), 0.2], [10, 150, 290], [300, 300, 300]),
     ([0.0, 0.1, 0.2], [0, 0, 0], [300, 300, 300]),
@@ -62,6 +63,46 @@ def test_fit_refuses_a_falling_curve():
 def test_fit_refuses_garbled_counts(levels, ones, totals):
     with pytest.raises(ValueError):
         scurve.fit_scurve(levels, ones, totals)
+
+
+@pytest.mark.parametrize("levels, sigma", [((-0.6, 0.6), 0.37), ((-0.6, -0.2, 0.2, 0.6), 0.6)])
+def test_fisher_error_of_sigma_matches_repeated_fits(levels, sigma):
+    levels, decisions = np.array(levels), 300 // len(levels)
+    rng = np.random.default_rng(11)
+    fitted = []
+    for _ in range(1500):
+        ones = rng.binomial(decisions, ndtr(levels / sigma))
+        if np.all((ones > 0) & (ones < decisions)):
+            fitted.append(scurve.fit_scurve(levels, ones, [decisions] * len(levels))[1])
+    predicted = scurve.sigma_error(levels, [decisions] * len(levels), 0.0, sigma)
+    assert np.std(fitted) / sigma == pytest.approx(predicted, rel=0.15)
+    assert 0.03 < predicted < 0.15
+
+
+def test_fisher_error_falls_as_the_root_of_the_decisions():
+    few = scurve.sigma_error([-0.6, 0.6], [100, 100], 0.0, 0.4)
+    many = scurve.sigma_error([-0.6, 0.6], [400, 400], 0.0, 0.4)
+    assert few == pytest.approx(2 * many, rel=1e-6)
+    with pytest.raises(ValueError):
+        scurve.sigma_error([-0.6, 0.6], [100, 100], 0.0, 0.0)
+
+
+# options
+
+def test_arguments_set_the_record_and_the_environment_overrides_them():
+    levels, decisions, period, high = scurve.options(["--levels=-0.6,0.6", "--decisions=150", "--period=2.5e-9",
+                                                      "--high=1.4e-9"], {})
+    assert (levels, decisions, period, high) == ([-0.6, 0.6], 150, 2.5e-9, 1.4e-9)
+    levels, decisions, _, _ = scurve.options(["--decisions=150"], {"SCURVE_DECISIONS": "40", "SCURVE_LEVELS": "0,1"})
+    assert (levels, decisions) == ([0.0, 1.0], 40)
+    assert scurve.options([], {})[:2] == (list(scurve.LEVELS_MV), scurve.DECISIONS)
+
+
+@pytest.mark.parametrize("arguments", [["--levels=0.5"], ["--decisions=0"], ["--high=6e-9"], ["--seed=3"],
+                                       ["--levels="], ["--levels=0,x"]])
+def test_bad_options_fail(arguments):
+    with pytest.raises(ValueError):
+        scurve.options(arguments, {})
 
 
 # decisions read from a log
@@ -131,37 +172,85 @@ def test_every_listed_device_gets_its_own_source():
     text = scurve.noisy_netlist(COMPARATOR)
     sources = [line for line in text.split("\n") if line.startswith("vnoise_")]
     named = {line.split()[0].removeprefix("vnoise_") for line in sources}
-    listed = {name for group in list(scurve.GATE_SOURCES.values()) + list(scurve.DRAIN_SOURCES.values())
-              for name in group}
+    listed = {name for group in scurve.GROUPS.values() for name in group}
     assert named == listed
     assert len(sources) == len(listed) + len(scurve.LATCH)
     assert "xrdp dp_xrdp clkb vss vss" in text
     assert "xinp dp inp_xinp tail vdda" in text
+    assert "xlnp latp latn_xlnp vss vss" in text
     assert ".subckt comparator_noisy vdda vss inp inn clk outp outn" in text
     assert "comparator_input_noisy" in text.split(".subckt comparator_noisy")[1]
 
 
-def test_a_comparator_without_a_listed_device_fails():
-    with pytest.raises(ValueError, match="xrlp"):
-        scurve.noisy_netlist(COMPARATOR.replace("xrlp ", "xrlq "))
+def test_quiet_sources_are_pulses_of_zero_height():
+    text = scurve.noisy_netlist(COMPARATOR, scurve.quiet_source)
+    assert "vnoise_xlpp latn_xlpp latn dc 0 pulse(0 0 1n 1p 1p 1p 1)" in text
+    assert "trrandom" not in text
+
+
+@pytest.mark.parametrize("name", ["xrlp", "xinn", "xlnn"])
+def test_a_comparator_without_a_listed_device_fails(name):
+    garbled = COMPARATOR.replace(f"\n{name} ", f"\n{name}q ")
+    with pytest.raises(ValueError, match=name):
+        scurve.noisy_netlist(garbled)
+    with pytest.raises(ValueError, match=name):
+        scurve.device_models(garbled)
+
+
+def test_a_new_pair_in_a_group_gets_its_sources(monkeypatch):
+    extra = COMPARATOR.replace("* reset\n", "* reset\nxrtp tail2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 "
+                                             "as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+                                             "xrtn tail3 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 "
+                                             "as=0.17p ad=0.17p ps=1.68u pd=1.68u\n")
+    cell, lead, pairs = scurve.SOURCES["reset"]
+    monkeypatch.setitem(scurve.SOURCES, "reset", (cell, lead, pairs + (("xrtp", "xrtn"),)))
+    monkeypatch.setitem(scurve.GROUPS, "reset", scurve.GROUPS["reset"] + ("xrtp", "xrtn"))
+    text = scurve.noisy_netlist(extra)
+    assert "vnoise_xrtp tail2_xrtp tail2 dc 0" in text
+    assert scurve.reset_pairs(extra)["xrtp"] == ("tail2", "tail3")
+    assert scurve.source_paths(extra)["xrtn"] == "v.xdut.vnoise_xrtn"
+
+
+def test_source_paths_follow_the_subcircuits():
+    paths = scurve.source_paths(COMPARATOR)
+    assert paths["xinp"] == "v.xdut.xinput.vnoise_xinp"
+    assert paths["xlnn"] == "v.xdut.vnoise_xlnn"
+    assert paths["xrdp"] == "v.xdut.vnoise_xrdp"
+
+
+def test_models_and_reset_nodes_come_from_the_netlist():
+    models = scurve.device_models(COMPARATOR)
+    assert models["xinp"] == "nsg13_lv_pmos"
+    assert models["xlpn"] == "nsg13_lv_pmos"
+    assert models["xlnp"] == "nsg13_lv_nmos"
+    assert models["xrln"] == "nsg13_lv_nmos"
+    assert scurve.reset_pairs(COMPARATOR) == {"xrdp": ("dp", "dn"), "xrlp": ("latp", "latn")}
+
+
+MODELS = scurve.device_models(COMPARATOR)
 
 
 def sizing_logs(pair_gain=2.0):
     logs = {"pair": f"onoise_spectrum = {pair_gain * 5e-9}\ninoise_spectrum = 5e-9\n"
                     f"onoise_n.xpair.xinp.nsg13_lv_pmos = {pair_gain * 3e-9}\n"
                     f"onoise_n.xpair.xinn.nsg13_lv_pmos = {pair_gain * 4e-9}\n",
-            "reset_drain": "onoise_n.xreset.xrdp.nsg13_lv_nmos = 5e-9\nonoise_n.xreset.xrdn.nsg13_lv_nmos = 6e-9\n",
-            "reset_latch": "onoise_n.xreset.xrlp.nsg13_lv_nmos = 7e-9\nonoise_n.xreset.xrln.nsg13_lv_nmos = 8e-9\n",
+            "reset_xrdp": "onoise_n.xreset.xrdp.nsg13_lv_nmos = 5e-9\nonoise_n.xreset.xrdn.nsg13_lv_nmos = 6e-9\n"
+                          "frozen_mv = 0.5\n",
+            "reset_xrlp": "onoise_n.xreset.xrlp.nsg13_lv_nmos = 7e-9\nonoise_n.xreset.xrln.nsg13_lv_nmos = 8e-9\n"
+                          "frozen_mv = 0.9\n",
             "latch": ""}
     for index, name in enumerate(scurve.LATCH):
-        model = scurve.model(name)
+        model = MODELS[name]
         logs["latch"] += (f"@n.xlatch.{name}.{model}[gm] = {1e-4 * (index + 1)}\n"
                           f"onoise_n.xlatch.{name}.{model} = {2e-8 * (index + 1)}\n")
     return logs
 
 
+HELD = scurve.reset_pairs(COMPARATOR)
+
+
 def test_densities_refer_each_device_to_its_own_lead():
-    found = scurve.densities(sizing_logs())
+    found = scurve.densities(sizing_logs(), MODELS, HELD)
     assert found["xinp"] == pytest.approx(9e-18)
     assert found["xinn"] == pytest.approx(16e-18)
     assert found["xrdn"] == pytest.approx(36e-18)
@@ -170,15 +259,23 @@ def test_densities_refer_each_device_to_its_own_lead():
     assert all(found[name] == pytest.approx(4e-14) for name in scurve.LATCH)
 
 
+def test_frozen_noise_is_read_per_reset_pair():
+    assert scurve.frozen_noise(sizing_logs()) == pytest.approx({"xrdp": 0.5e-3, "xrlp": 0.9e-3})
+
+
 def test_densities_need_every_figure():
     logs = sizing_logs()
-    logs["reset_latch"] = logs["reset_latch"].replace("xrln", "xrlx")
+    logs["reset_xrlp"] = logs["reset_xrlp"].replace("xrln", "xrlx")
     with pytest.raises(ValueError, match="xrln"):
-        scurve.densities(logs)
+        scurve.densities(logs, MODELS, HELD)
     logs = sizing_logs()
     logs["latch"] = logs["latch"].replace("[gm] = 0.0001", "[gm] = 0")
     with pytest.raises(ValueError, match="transconductance"):
-        scurve.densities(logs)
+        scurve.densities(logs, MODELS, HELD)
+    logs = sizing_logs()
+    logs["reset_xrdp"] = logs["reset_xrdp"].replace("frozen_mv = 0.5", "frozen_mv = nan")
+    with pytest.raises(ValueError, match="frozen"):
+        scurve.frozen_noise(logs)
 
 
 def test_source_groups_pick_their_devices():
