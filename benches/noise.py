@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """noise: input-referred noise, the array's kT/C from .noise and the comparator's from its response
-to an impulse in each noise source over the strobe."""
+to a charge through each noisy channel over the strobe, and to the kT/C that its reset leaves."""
 
 import math
 import os
@@ -23,16 +23,21 @@ DECISION_LEVEL = 0.02
 POINTS = 14
 PULSE_WIDTH = 10e-12
 PULSE_EDGE = 2e-12
+PULSE_CHARGE = 2e-18
 RESET_STEP = 0.2e-3
 BALANCE_TRIES = 4
 
 
 # decks
 
-def response_deck(header, netlist, runs, stop, vin):
+def response_deck(header, netlist, runs, stop, vin, injections=None):
     """The noisy comparator at one input, one transient a run, each writing the latch nodes'
-    difference to run_NAME.txt. A run is a name and the alter lines that set it up; every
-    source that a run altered is set back after it."""
+    difference, and any vectors that the run names, to run_NAME.txt. A run is a name, the alter
+    lines that set it up and the vectors to write; every source that it altered is set back after
+    it. injections gives each current source that a run may pulse its two nodes."""
+    sources = [f"iinject_{name} {plus} {minus} dc 0 {scurve.quiet_source(name)}"
+               for name, (plus, minus) in (injections or {}).items()]
+    vectors = sorted({vector for _, _, written in runs for vector in written})
     lines = [f"""* noise response
 .include {header}
 .include {netlist}
@@ -53,7 +58,7 @@ xcinn inn 0 cap_cmim w=62u l=62u
 xdut vdda 0 inp inn clk outp outn comparator_noisy
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1
-
+""", "* channel noise of each listed device, from its source to its drain", *sources, f"""
 * The SR latch must start in a definite state, or the operating point leaves it metastable and it
 * settles during the strobe, differently in every run, by far more than the responses read here.
 .ic v(outp)=0 v(outn)={{vdd}}
@@ -61,11 +66,11 @@ xloadn bufn outn vddd 0 sg13g2_buf_1
 .control
 * A run differs from the base by microvolts at the input, so the default tolerances would drown it.
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
-save v(xdut.latp) v(xdut.latn)"""]
-    for name, alters in runs:
+save v(xdut.latp) v(xdut.latn) {" ".join(vectors)}"""]
+    for name, alters, written in runs:
         lines += alters
         lines += [f"tran 2p {stop:.4g}", "let difference = v(xdut.latp) - v(xdut.latn)",
-                  f"wrdata run_{name}.txt difference"]
+                  f"wrdata run_{name}.txt difference {' '.join(written)}".rstrip()]
         lines += [undo for alter in alters for undo in quiet(alter)]
         if any(alter.startswith("alter vin") for alter in alters):
             lines += input_alters(vin)
@@ -75,7 +80,7 @@ save v(xdut.latp) v(xdut.latn)"""]
 
 def quiet(alter):
     """The line that sets an altered noise source back to zero."""
-    if alter.startswith("alter @v.") and "[pulse]" in alter:
+    if alter.startswith("alter @") and "[pulse]" in alter:
         return [alter.split("=")[0] + "= [ 0 0 1n 1p 1p 1p 1 ]"]
     return []
 
@@ -94,17 +99,20 @@ def input_alters(vin):
 
 # responses
 
-def read_response(path):
-    """Time and latch difference from a wrdata file; missing, short or garbled data is an error."""
+def read_response(path, columns=1):
+    """Time and latch difference from a wrdata file, and as many more vectors as asked; missing,
+    short or garbled data is an error."""
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error")
             data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError, UserWarning) as error:
         raise ValueError(f"cannot read {path}: {error}") from None
-    if data.shape[0] < 10 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+    if data.shape[0] < 10 or data.shape[1] < 2 * columns or not np.all(np.isfinite(data)):
         raise ValueError(f"{path} holds no usable response")
-    return data[:, 0], data[:, 1]
+    if columns == 1:
+        return data[:, 0], data[:, 1]
+    return (data[:, 0],) + tuple(data[:, 2 * index + 1] for index in range(columns))
 
 
 def value_at(response, time):
@@ -124,20 +132,33 @@ def observation_time(plus, minus, level=DECISION_LEVEL, after=0.0):
     return float(times[found[0]])
 
 
-def impulse_variance(taus, responses, density_sum, area):
-    """Variance at the decision from a mirrored pair of white gate sources, and the pair's response.
+def injected_variance(taus, changes, charge, times, scales, densities):
+    """Variance at the decision from the channel noise of a mirrored pair of devices, with the base
+    run's times inside the pulses' span and each device's own response there.
 
-    responses are the changes of the decision to a pulse of area 'area' (V s) on the topp side's
-    source and its negative on the topn side's, at each time in taus. With the two devices' own
-    responses h and -h, each source adds density/2 times the integral of h^2."""
+    changes are the decision's changes to a charge pulse 'charge' from the topp side's source to its
+    drain and its negative on the topn side, at each time in taus. Each device's own response is half
+    the pair's, h/2, drawn straight between the pulses. Its channel noise has the density given at its
+    reference current, scaled by scale(t)^2 over the base run's times (the drain current over that
+    reference)."""
     taus = np.asarray(taus, dtype=float)
-    response = np.asarray(responses, dtype=float)
-    if taus.ndim != 1 or taus.shape != response.shape or len(taus) < 3 or np.any(np.diff(taus) <= 0):
+    changes = np.asarray(changes, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if taus.ndim != 1 or taus.shape != changes.shape or len(taus) < 3 or np.any(np.diff(taus) <= 0):
         raise ValueError("the pulse times must rise and match the responses")
-    if not (np.all(np.isfinite(response)) and density_sum >= 0 and area > 0):
-        raise ValueError("bad response, density or pulse area")
-    response = response / area
-    return density_sum / 8 * float(np.trapezoid(response ** 2, taus)), response / 2
+    if len(scales) != len(densities) or not all(np.shape(scale) == times.shape for scale in scales):
+        raise ValueError("each device needs its density and a scale at every base time")
+    if not (np.all(np.isfinite(changes)) and charge > 0 and all(density >= 0 for density in densities)
+            and all(np.all(np.isfinite(scale)) for scale in scales)):
+        raise ValueError("bad response, charge, density or scale")
+    inside = (times >= taus[0]) & (times <= taus[-1])
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("the base run does not cover the pulse times")
+    half = np.interp(times[inside], taus, changes / charge) / 2
+    variance = sum(density / 2 * float(np.trapezoid((np.asarray(scale, dtype=float)[inside] * half) ** 2,
+                                                     times[inside]))
+                   for scale, density in zip(scales, densities))
+    return variance, times[inside], half
 
 
 def effective_window(taus, response):
@@ -168,10 +189,10 @@ def balanced_input(folder, header, netlist, stop, after):
     adds linearly, so the input is moved to cancel it first."""
     vin = 0.0
     for attempt in range(BALANCE_TRIES):
-        runs = [(f"base{attempt}", []), (f"plus{attempt}", input_alters(vin + INPUT_STEP)),
-                (f"minus{attempt}", input_alters(vin - INPUT_STEP))]
+        runs = [(f"base{attempt}", [], []), (f"plus{attempt}", input_alters(vin + INPUT_STEP), []),
+                (f"minus{attempt}", input_alters(vin - INPUT_STEP), [])]
         scurve.run(folder, f"gain{attempt}", response_deck(header, netlist, runs, stop, vin))
-        base, plus, minus = (read_response(folder / f"run_{name}.txt") for name, _ in runs)
+        base, plus, minus = (read_response(folder / f"run_{name}.txt") for name, _, _ in runs)
         balanced, decision, gain = balance(vin, base, plus, minus, after)
         if balanced is None:
             return vin, decision, gain
@@ -179,41 +200,72 @@ def balanced_input(folder, header, netlist, stop, after):
     raise ValueError(f"the comparator could not be balanced in {BALANCE_TRIES} tries")
 
 
+def channels(text, top=("vdda", "0", "inp", "inn", "clk", "outp", "outn"), instance="xdut"):
+    """Each gate-source device's flattened name, with its source and drain nodes, under a
+    comparator_noisy called instance whose ports meet the top level's nodes top."""
+    cells = scurve.subcircuits(text)
+    outer = dict(zip(cells["comparator"][0], top))
+    inner = [line.split() for line in cells["comparator"][1] if line.split()[-1].lower() == "comparator_input"]
+    if len(inner) != 1:
+        raise ValueError("the comparator must hold exactly one comparator_input")
+    inner_name, inner_ports = inner[0][0].lower(), dict(zip(cells["comparator_input"][0], inner[0][1:-1]))
+
+    def node(cell, name):
+        if cell == "comparator_input":
+            if name not in inner_ports:
+                return f"{instance}.{inner_name}.{name}"
+            name = inner_ports[name]
+        return outer.get(name, f"{instance}.{name}")
+
+    found = {}
+    for cell, lead, pairs in scurve.SOURCES.values():
+        if lead != scurve.GATE:
+            continue
+        lines = cells[cell][1]
+        for name in (name for pair in pairs for name in pair):
+            fields = lines[scurve.device_line(lines, name)].split()
+            path = f"{instance}.{name}" if cell == "comparator" else f"{instance}.{inner_name}.{name}"
+            found[name] = (path, node(cell, fields[3]), node(cell, fields[1]))
+    return found
+
+
 def comparator_noise(folder, header, netlist, text, jobs=1):
-    """The comparator's noise at its input, by group, with the timing it was read at."""
+    """The comparator's noise at its input by pair, the pairs' effective windows, and the timing."""
     densities, frozen, window = scurve.sized_sources(folder, header, netlist, text, jobs)
+    senses = scurve.source_paths(text, "vsense")
     t_tail, t_latch = scurve.lookup(window, "t_tail"), scurve.lookup(window, "t_latch")
     width = t_latch - t_tail
     if not width > 0:
         raise ValueError("the integration window is empty")
-    stop = t_latch + 2 * width + 0.5e-9
     (folder / "noisy_pulse.spice").write_text(scurve.noisy_netlist(text, scurve.quiet_source))
-    paths = scurve.source_paths(text)
+    paths, models, points = scurve.source_paths(text), scurve.device_models(text), channels(text)
+    injections = {name: (source, drain) for name, (_, source, drain) in points.items()}
 
-    vin, decision, gain = balanced_input(folder, header, netlist, stop, t_tail)
+    vin, decision, gain = balanced_input(folder, header, netlist, t_latch + 2 * width + 0.5e-9, t_tail)
     if not gain > 0:
         raise ValueError("the decision does not rise with the input")
+    stop = decision + 2 * (PULSE_WIDTH + PULSE_EDGE)
 
-    # pulses on each mirrored pair of gate sources, from before the tail turns on to the decision
-    start = t_tail - 0.2 * width
-    taus = np.linspace(start, decision, POINTS)
-    area = INPUT_STEP * width / 2
-    height = area / (PULSE_WIDTH + PULSE_EDGE)
+    # charge pulses through each mirrored pair's channels, from before the tail turns on to the decision
+    taus = np.linspace(t_tail - 0.2 * width, decision, POINTS)
+    height = PULSE_CHARGE / (PULSE_WIDTH + PULSE_EDGE)
     decks, pulsed, stepped = {}, [], []
     for group, (_, lead, pairs) in scurve.SOURCES.items():
         for first, second in pairs:
             if lead == scurve.GATE:
-                runs = [("base", [])] + [
-                    (f"{first}_{index}", [pulse(paths[first], height, tau - PULSE_EDGE - PULSE_WIDTH / 2),
-                                          pulse(paths[second], -height, tau - PULSE_EDGE - PULSE_WIDTH / 2)])
+                written = [f"i({senses[name]})" for name in (first, second)]
+                written += [f"@n.{points[name][0]}.{models[name]}[gm]" for name in (first, second)]
+                runs = [(f"{first}_base", [], written)] + [
+                    (f"{first}_{index}", [pulse(f"iinject_{first}", height, tau - PULSE_EDGE - PULSE_WIDTH / 2),
+                                          pulse(f"iinject_{second}", -height, tau - PULSE_EDGE - PULSE_WIDTH / 2)], [])
                     for index, tau in enumerate(taus)]
                 pulsed.append((group, first, second))
             else:
                 # a step while the switch holds its node, left on, is what the node freezes as it opens
-                runs = [("base", []), (f"{first}_step", [step(paths[first], RESET_STEP), step(paths[second], -RESET_STEP)])]
+                runs = [(f"{first}_base", [], []),
+                        (f"{first}_step", [step(paths[first], RESET_STEP), step(paths[second], -RESET_STEP)], [])]
                 stepped.append((group, first, second))
-            runs = [(f"{first}_{name}" if name == "base" else name, alters) for name, alters in runs]
-            decks[first] = response_deck(header, netlist, runs, stop, vin)
+            decks[first] = response_deck(header, netlist, runs, stop, vin, injections)
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         list(pool.map(lambda item: scurve.run(folder, f"response_{item[0]}", item[1]), decks.items()))
 
@@ -221,17 +273,29 @@ def comparator_noise(folder, header, netlist, text, jobs=1):
         own = read_response(folder / f"run_{first}_base.txt")
         return value_at(read_response(folder / f"run_{name}.txt"), decision) - value_at(own, decision)
 
-    terms, windows = {}, {}
+    terms, windows, checks = {}, {}, {}
     for group, first, second in pulsed:
         changes = [change(f"{first}_{index}", first) for index in range(POINTS)]
-        variance, response = impulse_variance(taus, changes, densities[first] + densities[second], area)
+        times, _, current_first, current_second, gm_first, gm_second = read_response(
+            folder / f"run_{first}_base.txt", columns=5)
+        (density_first, reference_first), (density_second, reference_second) = densities[first], densities[second]
+        scales = (scurve.current_scale(current_first, reference_first),
+                  scurve.current_scale(current_second, reference_second))
+        variance, inside, half = injected_variance(taus, changes, PULSE_CHARGE, times, scales,
+                                                   (density_first, density_second))
         terms[first] = math.sqrt(variance) / gain
-        windows[first] = effective_window(taus, response)
+        if group == "pair":
+            # the pair passes a signal at its gates by gm, and its weighting integrates to the gain
+            # that the input runs measured, less the charge that the gates share with the drains
+            mask = (times >= taus[0]) & (times <= taus[-1])
+            weighting = (np.abs(gm_first[mask]) + np.abs(gm_second[mask])) / 2 * half
+            windows[first] = effective_window(inside, weighting)
+            checks[first] = abs(float(np.trapezoid(weighting, inside))) / gain
     for group, first, second in stepped:
         sensitivity = change(f"{first}_step", first) / (2 * RESET_STEP)
         terms[first] = frozen[first] * abs(sensitivity) / gain
     timing = {"window_ps": 1e12 * width, "decision_ps": 1e12 * (decision - t_tail), "balance_uv": 1e6 * vin}
-    return terms, windows, timing
+    return terms, windows, checks, timing
 
 
 def grouped(terms):
@@ -247,11 +311,12 @@ def estimate(folder, header, netlist, jobs=1):
     array = blocks.read_measures(blocks.run_deck("noise", folder, header, netlist), ("ktc_noise_mv", "atten"))
     text = (ROOT / "spice" / "comparator.spice").read_text()
     (folder / "noisy.spice").write_text(scurve.noisy_netlist(text))
-    terms, windows, timing = comparator_noise(folder, header, netlist, text, jobs)
+    terms, windows, checks, timing = comparator_noise(folder, header, netlist, text, jobs)
 
     lines = [f"{name} = {value:.1f}" for name, value in timing.items()]
     lines += [f"term_{first}_mv = {1e3 * value:.4f}" for first, value in terms.items()]
     lines += [f"effective_window_{first}_ps = {1e12 * value:.1f}" for first, value in windows.items()]
+    lines += [f"gain_check_{first} = {value:.3f}" for first, value in checks.items()]
     groups = grouped(terms)
     lines += [f"{group}_noise_mv = {1e3 * value:.4f}" for group, value in groups.items()]
     comparator_mv = 1e3 * math.sqrt(sum(value ** 2 for value in groups.values()))

@@ -19,6 +19,10 @@ LEVELS_MV = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
 DECISIONS = 300
 PERIOD = 5e-9
 HIGH = 3.2e-9
+START = 2e-9
+CURRENT_FLOOR = 1e-3
+WINDOW_CLOCK = 1e-9
+BOLTZMANN = 1.380649e-23
 SAMPLE_TIME = 10e-12
 NOISE_FREQUENCY = 100e6
 SENSE_OHMS = 1e3
@@ -56,13 +60,29 @@ def device_line(lines, name):
     raise ValueError(f"device {name} not found in the comparator")
 
 
-def with_source(line, lead, waveform):
-    """A MOS line with a source in series with its gate (lead 2) or drain (lead 1)."""
+def with_series(line, lead, source):
+    """A MOS line with a source in series with its drain (lead 1), named source_DEVICE."""
     fields = line.split()
     name = fields[0]
     node = fields[lead]
     fields[lead] = f"{node}_{name}"
-    return [" ".join(fields), f"vnoise_{name} {node}_{name} {node} dc 0 {waveform(name)}"]
+    return [" ".join(fields), f"{source}_{name} {node}_{name} {node} dc 0 pulse(0 0 1n 1p 1p 1p 1)"]
+
+
+def with_channel_noise(line, random):
+    """A MOS line whose channel carries a current from its source to its drain that follows a random
+    sequence (unit: amps at the reference current), scaled by the root of the device's own drain
+    current over that reference, so that its density follows the current as channel noise does.
+
+    The scale never quite reaches zero, because the root's slope at zero current stops ngspice
+    with 'timestep too small'."""
+    fields = line.split()
+    name, drain, source = fields[0], fields[1], fields[3]
+    lines = with_series(line, 1, "vsense")
+    lines[1] = f"vsense_{name} {drain}_{name} {drain} dc 0"
+    return lines + [f"vrandom_{name} random_{name} 0 dc 0 {random(name)}",
+                    f"bnoise_{name} {source} {drain} i=v(random_{name})*sqrt(sqrt(i(vsense_{name})^2"
+                    f" + ({CURRENT_FLOOR:g}*{{iref_{name}}})^2)/{{iref_{name}}})"]
 
 
 def random_source(name):
@@ -76,9 +96,10 @@ def quiet_source(name):
     return "pulse(0 0 1n 1p 1p 1p 1)"
 
 
-def noisy_netlist(text, waveform=random_source):
-    """The comparator as comparator_noisy, with a source on every listed device, and its latch alone
-    as comparator_latch_noisy for sizing. A listed device that is missing is an error."""
+def noisy_netlist(text, random=random_source):
+    """The comparator as comparator_noisy, with channel noise on every listed amplifying device, a
+    source in series with the drain of every listed switch, and its latch alone as
+    comparator_latch_noisy for sizing. A listed device that is missing is an error."""
     cells = subcircuits(text)
     for cell in ("comparator_input", "comparator"):
         if cell not in cells:
@@ -88,12 +109,14 @@ def noisy_netlist(text, waveform=random_source):
         lines = bodies[cell][1]
         for name in (name for pair in pairs for name in pair):
             index = device_line(lines, name)
-            lines[index:index + 1] = with_source(lines[index], lead, waveform)
+            lines[index:index + 1] = (with_channel_noise(lines[index], random) if lead == GATE
+                                      else with_series(lines[index], DRAIN, "vnoise"))
 
     ports, lines = bodies["comparator"]
     lines = [re.sub(r"\scomparator_input(\s|$)", r" comparator_input_noisy\1", line) for line in lines]
-    latch = [line for line in lines if line.split()[0].lower().removeprefix("vnoise_") in LATCH]
-    names = [f"sigma_{name}=0" for names in GROUPS.values() for name in names]
+    latch = [line for line in lines if line.split()[0].lower().split("_", 1)[-1] in LATCH]
+    gated = [name for group, (_, lead, _) in SOURCES.items() if lead == GATE for name in GROUPS[group]]
+    names = [f"sigma_{name}=0 iref_{name}=1" for name in gated]
     return "\n".join(
         [f".param sample={SAMPLE_TIME:g} " + " ".join(names),
          ".subckt comparator_input_noisy " + " ".join(bodies["comparator_input"][0]),
@@ -102,8 +125,9 @@ def noisy_netlist(text, waveform=random_source):
          ".subckt comparator_latch_noisy vdda vss dp dn latp latn", *latch, ".ends comparator_latch_noisy", ""])
 
 
-def source_paths(text, instance="xdut"):
-    """Each listed device's source as ngspice names it under a comparator_noisy called instance."""
+def source_paths(text, kind="vnoise", instance="xdut"):
+    """Each listed device's source of the given kind (vnoise, vsense or vrandom) as ngspice names it
+    under a comparator_noisy called instance."""
     cells = subcircuits(text)
     inner = [line.split()[0].lower() for line in cells["comparator"][1]
              if re.search(r"\scomparator_input(\s|$)", line)]
@@ -113,7 +137,7 @@ def source_paths(text, instance="xdut"):
     for cell, _, pairs in SOURCES.values():
         prefix = f"{instance}.{inner[0]}" if cell == "comparator_input" else instance
         for name in (name for pair in pairs for name in pair):
-            paths[name] = f"v.{prefix}.vnoise_{name}"
+            paths[name] = f"v.{prefix}.{kind}_{name}"
     return paths
 
 
@@ -147,8 +171,14 @@ def drain_nodes(text):
 
 # source sizes
 
+def current_scale(current, reference):
+    """The channel noise's amplitude at a drain current, relative to its amplitude at the reference."""
+    current = np.asarray(current, dtype=float)
+    return np.sqrt(np.sqrt(current ** 2 + (CURRENT_FLOOR * reference) ** 2) / reference)
+
+
 def source_sigma(density, sample_time=SAMPLE_TIME):
-    """Sigma of a held random sequence whose one-sided density at low frequency is density (V^2/Hz)."""
+    """Sigma of a held random sequence whose one-sided density at low frequency is density (per Hz)."""
     if not density >= 0 or not sample_time > 0:
         raise ValueError(f"bad density {density} or sample time {sample_time}")
     return math.sqrt(density / (2 * sample_time))
@@ -160,10 +190,10 @@ def reset_pairs(text):
     return {first: (nodes[first], nodes[second]) for first, second in SOURCES["reset"][2]}
 
 
-def sizing_decks(header, netlist, vdrain, models, held):
-    """Decks whose logs give each device's density: the pair with its drains held, the comparator in
-    reset, and the latch held at the hand-over. Each prints its noise plot whole, and each reset
-    deck also the whole band's noise that its devices leave on their nodes (frozen_mv)."""
+def sizing_decks(header, netlist, vdrain, held):
+    """Decks whose logs give each amplifying device's channel noise and drain current where it
+    matters (the pair with its drains held, the latch held at the hand-over), and the noise that each
+    pair of reset switches leaves on its nodes with the strobe low, over the whole band (frozen_mv)."""
     preamble = f"""* scurve sizing
 .include {header}
 .include {netlist}
@@ -175,28 +205,26 @@ vdiff cip cin dc 0 ac 1
 """
     # The summary count of 1 makes ngspice keep each device's contribution.
     noise = f"dec 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1"
-    pair = preamble + f"""xpair vdda 0 cip cin pairp pairn comparator_input_noisy
+    currents = {cell: " ".join(f"i(v.{cell}.vsense_{name})" for name in GROUPS[group])
+                for cell, group in (("xpair", "pair"), ("xlatch", "latch"))}
+    decks = {"pair": preamble + f"""xpair vdda 0 cip cin pairp pairn comparator_input_noisy
 vpairp pairp 0 {{vdd/6}}
 vpairn pairn 0 {{vdd/6}}
 hpairp sensep 0 vpairp {SENSE_OHMS:g}
 hpairn sensen 0 vpairn {SENSE_OHMS:g}
 .control
+op
+print {currents["xpair"]}
 set noisedetail
 noise v(sensep,sensen) vdiff {noise}
 setplot noise1
 print all
 .endc
 .end
-"""
-    decks = {"pair": pair}
+"""}
     for first, (plus, minus) in held.items():
         decks[f"reset_{first}"] = preamble + f"""xreset vdda 0 cip cin 0 resetp resetn comparator_noisy
 .control
-set noisedetail
-noise v(xreset.{plus},xreset.{minus}) vdiff {noise}
-setplot noise1
-print all
-unset noisedetail
 noise v(xreset.{plus},xreset.{minus}) vdiff dec 20 1k 1t
 let frozen_mv = 1e3*onoise_total
 print frozen_mv
@@ -212,7 +240,7 @@ hlatchp lsensep 0 vlatchp {SENSE_OHMS:g}
 hlatchn lsensen 0 vlatchn {SENSE_OHMS:g}
 .control
 op
-print {" ".join(f"@n.xlatch.{name}.{models[name]}[gm]" for name in LATCH)}
+print {currents["xlatch"]}
 set noisedetail
 noise v(lsensep,lsensen) vdiff {noise}
 setplot noise1
@@ -242,9 +270,11 @@ xloadn bufn windown vdda 0 sg13g2_buf_1
 tran 2p 4n
 let half = vdd/2
 let threshold = vdd/3
+let tenth = vdd/10
 let latch_common = (v(xwindow.latp) + v(xwindow.latn))/2
 let drain_common = (v(xwindow.dp) + v(xwindow.dn))/2
 meas tran t_tail when v(xwindow.clkb)=$&half fall=1
+meas tran t_open when v(xwindow.clkb)=$&tenth fall=1
 meas tran t_latch when latch_common=$&threshold rise=1
 meas tran drain_end find drain_common at=$&t_latch
 let window_ps = (t_latch - t_tail)*1e12
@@ -254,28 +284,18 @@ print window_ps drain_end
 """
 
 
-def densities(logs, models, held):
-    """Each device's white density at its own gate (amplifying devices) or drain (switches), V^2/Hz."""
-    pair = figures(logs["pair"])
-    gain = lookup(pair, "onoise_spectrum") / lookup(pair, "inoise_spectrum")
-    found = {name: (lookup(pair, f"onoise_n.xpair.{name}.{models[name]}") / gain) ** 2
-             for name in GROUPS["pair"]}
-
-    # below the reset switch's corner its node follows the switch's own noise
-    for first, second in SOURCES["reset"][2]:
-        if first not in held:
-            raise ValueError(f"reset device {first} has no sizing deck")
-        reset = figures(logs[f"reset_{first}"])
-        for name in (first, second):
-            found[name] = lookup(reset, f"onoise_n.xreset.{name}.{models[name]}") ** 2
-
-    latch = figures(logs["latch"])
-    for name in LATCH:
-        current = lookup(latch, f"onoise_n.xlatch.{name}.{models[name]}") / SENSE_OHMS
-        gm = lookup(latch, f"@n.xlatch.{name}.{models[name]}[gm]")
-        if not gm > 0:
-            raise ValueError(f"{name} has no transconductance at the hand-over")
-        found[name] = (current / gm) ** 2
+def densities(logs, models):
+    """Each amplifying device's white channel-noise density (A^2/Hz) and its drain current (A) in the
+    state where it matters. The differential sense carries all of a device's channel current."""
+    found = {}
+    for deck, cell, group in (("pair", "xpair", "pair"), ("latch", "xlatch", "latch")):
+        figures_found = figures(logs[deck])
+        for name in GROUPS[group]:
+            current = abs(lookup(figures_found, f"i(v.{cell}.vsense_{name})"))
+            if not current > 0:
+                raise ValueError(f"{name} carries no current where its noise is sized")
+            noise = lookup(figures_found, f"onoise_n.{cell}.{name}.{models[name]}") / SENSE_OHMS
+            found[name] = (noise ** 2, current)
     return found
 
 
@@ -285,22 +305,35 @@ def frozen_noise(logs):
 
 
 def sized_sources(folder, header, netlist, text, jobs=1):
-    """Every source's density from .noise where its device matters, the frozen reset noise, and the
-    integration window with the drains' level where it ends."""
+    """Every amplifying device's density and reference current, the frozen reset noise, and the
+    strobe's timing with the drains' level where the window ends."""
     window = figures(run(folder, "window", window_deck(header, netlist)))
-    models, held = device_models(text), reset_pairs(text)
-    decks = sizing_decks(header, netlist, lookup(window, "drain_end"), models, held)
+    decks = sizing_decks(header, netlist, lookup(window, "drain_end"), reset_pairs(text))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         logs = dict(zip(decks, pool.map(lambda item: run(folder, f"sizing_{item[0]}", item[1]), decks.items())))
-    return densities(logs, models, held), frozen_noise(logs), window
+    return densities(logs, device_models(text)), frozen_noise(logs), window
 
 
 # decisions
 
-def level_deck(header, netlist, level_mv, seed, sigmas, period, high, decisions=DECISIONS):
-    """One input level and its strobes, each decision printed from the latch nodes."""
-    params = " ".join(f"sigma_{name}={value:.6g}" for name, value in sigmas.items())
-    start = 2e-9
+def frozen_pulses(instance_nodes, charges, times, width=10e-12, edge=2e-12):
+    """A current source that puts each charge on the first node and takes it from the second, as a
+    pulse at each time: the kT/C that a pair of reset switches leaves as they open."""
+    plus, minus = instance_nodes
+    points = ["0 0"]
+    for charge, time in zip(charges, times):
+        height = charge / (width + edge)
+        points += [f"{time:.6g} 0", f"{time + edge:.6g} {height:.6g}", f"{time + edge + width:.6g} {height:.6g}",
+                   f"{time + 2 * edge + width:.6g} 0"]
+    return f"{minus} {plus} pwl({' '.join(points)})"
+
+
+def level_deck(header, netlist, level_mv, seed, sources, period, high, decisions=DECISIONS, frozen=None):
+    """One input level and its strobes, each decision printed from the latch nodes. sources gives
+    each amplifying device's sigma and reference current, and frozen each reset pair's current
+    source (from frozen_pulses, with strobes starting at 2 ns)."""
+    params = " ".join(f"sigma_{name}={sigma:.6g} iref_{name}={current:.6g}" for name, (sigma, current) in sources.items())
+    frozen_lines = "\n".join(f"ifrozen_{first} {line}" for first, line in (frozen or {}).items())
     return f"""* scurve level {level_mv} mV
 .include {header}
 .include {netlist}
@@ -310,7 +343,7 @@ def level_deck(header, netlist, level_mv, seed, sigmas, period, high, decisions=
 .option seed={seed}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} {start:g} 100p 100p {high:g} {period:g})
+vclk clk_src 0 pulse(0 {{vdd}} {START:g} 100p 100p {high:g} {period:g})
 rclk clk_src clk 50
 
 * inputs about the lifted common mode, into top nodes of the array's size
@@ -325,14 +358,17 @@ xdut vdda 0 inp inn clk outp outn comparator_noisy
 xloadp outbuf outp vddd 0 sg13g2_buf_1
 cw_outp outp 0 5f
 
+* kT/C left by the reset switches as they open
+{frozen_lines}
+
 .control
 setseed {seed}
 save v(xdut.latp) v(xdut.latn)
-tran {SAMPLE_TIME / 2:g} {start + decisions * period:g}
+tran {SAMPLE_TIME / 2:g} {START + decisions * period:g}
 let decided = v(xdut.latp) - v(xdut.latn)
 let k = 0
 while k < {decisions}
-  let t = {start + high - 0.2e-9:g} + k*{period:g}
+  let t = {START + high - 0.2e-9:g} + k*{period:g}
   meas tran d find decided at=$&t
   echo "decision $&k $&d"
   let k = k + 1
@@ -497,19 +533,35 @@ def main():
     array = blocks.read_measures(blocks.run_deck("noise", folder, header, netlist), ("ktc_noise_mv", "atten"))
 
     # every source sized from .noise where its device matters
-    found, _, window = sized_sources(folder, header, netlist, text, jobs)
+    found, frozen, window = sized_sources(folder, header, netlist, text, jobs)
     window_ps = lookup(window, "window_ps")
-    sigmas = {name: source_sigma(density) for name, density in found.items()}
-    kept = chosen_sources(os.environ.get("SCURVE_SOURCES", ""), sigmas)
-    sigmas = {name: value if name in kept else 0.0 for name, value in sigmas.items()}
-    for name, value in sigmas.items():
-        print(f"source_{name}_uv = {1e6 * value:.4g}")
+    kept = chosen_sources(os.environ.get("SCURVE_SOURCES", ""), {name for names in GROUPS.values() for name in names})
+    sources = {name: (source_sigma(density) if name in kept else 0.0, current)
+               for name, (density, current) in found.items()}
+    for name, (value, _) in sources.items():
+        print(f"source_{name}_na = {1e9 * value:.4g}")
+
+    # the frozen kT/C of each reset pair as a charge at each strobe, after the switches open
+    kt = BOLTZMANN * (float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15)
+    release = lookup(window, "t_open") - WINDOW_CLOCK
+    held = reset_pairs(text)
+
+    def frozen_sources(index):
+        rng = np.random.default_rng(seed * 100 + index)
+        times = START + release + period * np.arange(decisions)
+        return {first: frozen_pulses((f"xdut.{plus}", f"xdut.{minus}"), rng.normal(0.0, kt / frozen[first], decisions)
+                                     if first in kept else np.zeros(decisions), times)
+                for first, (plus, minus) in held.items()}
+
+    for first in held:
+        print(f"frozen_{first}_ac = {1e18 * kt / frozen[first]:.4g}")
 
     # decisions at each level, with a seed of its own
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         logs = list(pool.map(
             lambda item: run(folder, f"level{item[0]}", level_deck(
-                header, netlist, item[1], seed * 100 + item[0], sigmas, period, high, decisions)),
+                header, netlist, item[1], seed * 100 + item[0], sources, period, high, decisions,
+                frozen_sources(item[0]))),
             enumerate(levels)))
     ones = [int(read_decisions(log, decisions, vdd).sum()) for log in logs]
     for level, count in zip(levels, ones):

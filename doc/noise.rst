@@ -14,97 +14,115 @@ limit at ff_hot in CI.
 Noise sources
 -------------
 
-``benches/scurve.py`` writes a copy of ``spice/comparator.spice`` with a source in series with the
-gate of each amplifying device on the decision path and with the drain of each reset switch, whose
-noise then reaches its node only while the switch is on. The devices are listed once, in
-``SOURCES``, by group and in mirrored pairs. A device that is listed but missing from the comparator
-stops both benches with its name. Each source's density is that device's own contribution in
-``.noise`` at 100 MHz, taken in the state where the device matters:
+Both methods use one noise model of the comparator, which ``benches/scurve.py`` builds from
+``spice/comparator.spice``. The devices are listed once, in ``SOURCES``, by group and in mirrored
+pairs, and a device that is listed but missing from the comparator stops both benches with its name.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - Devices
-     - State for ``.noise``
+     - Noise
+     - Sized where
    * - pair
      - xinp, xinn
+     - channel current
      - drains held at VDDA/6
-   * - reset
-     - xrdp, xrdn, xrlp, xrln
-     - strobe low, the node's density below the switch's corner
    * - latch
      - xlpp, xlpn, xlnp, xlnn
-     - drains at their level where the window ends, latch nodes at VDDA/3, density of the drain
-       current over the device's gm
+     - channel current
+     - drains at their level where the window ends, latch nodes at VDDA/3
+   * - reset
+     - xrdp, xrdn, xrlp, xrln
+     - kT/C frozen on the held nodes as the switches open
+     - strobe low
+
+An amplifying device's channel noise is a current from its source to its drain. Its density is the
+device's own contribution in ``.noise`` at 100 MHz, read as current through a 1 kohm sense on the
+held drains, where the device matters. A sense source in series with the drain reads the device's
+current, and the density is taken in proportion to it, so that a device that is off adds nothing.
+That is exact in weak inversion (2qI). In strong inversion the thermal density goes with gm, so the
+proportion overstates it above the sizing state's current and understates it below, by the root of
+their ratio. The earlier model put a voltage in series with the gate, which also pumps charge through
+the gate's capacitance: in a run of this estimate with pulses on the latch's gate sources, one pulse
+as the reset opened carried most of that group's response, which a channel current does not do.
+
+A reset switch's noise is the kT/C of the node that it holds, frozen as it opens ("kT/C: the default
+answer to 'why is the sampling cap so large'", in Vietnamese, section 1). ``.noise`` reads it over
+the whole band on both nodes of each pair with the strobe low (0.49 mV rms of difference on the
+drains and 0.95 mV on the latch nodes at ff_hot). The earlier model put a voltage in series with
+each switch's drain at the density of the switch fully on, which leaves less on the node because the
+switch's bandwidth falls as it opens: a probe found 0.44 and 0.78 mV as the reset opened.
 
 Flicker noise is left out (about 5 % of the pair's noise), and so are the tail (its noise is common
 mode), the clock inverter, the kick replica, the output inverters and the SR latch, whose noise reaches
-the decision only in common mode or after it. A new device that does carry noise goes into its group's
-pairs.
+the decision only in common mode or after it. A new device that does carry noise goes into its
+group's pairs.
 
 The estimate
 ------------
 
 For sources this small the comparator is a linear time-varying circuit about its own trajectory. The
-latch nodes' difference at the decision then changes by the integral of h(tau) v(tau) over the strobe,
-where v is a source and h the change that a unit impulse in it at time tau makes. A white source of
-one-sided density S adds S/2 times the integral of h\ :sup:`2` to the variance at the decision, and
-the input's own gain G refers that to the input. For a flat h over a window T this is the familiar
-S/T of an integrate-and-dump, and the earlier estimate, with its sinc\ :sup:`2` weighting over the
-whole window, assumed exactly that. The method follows the time-domain analysis of "Noise Analysis of
-Regenerative Comparators for Reconfigurable ADC Architectures" (Nuzzo et al., IEEE TCAS-I, 2008),
-which follows each source through the reset, integration and regeneration of the strobe. Here ngspice
-measures h instead of a model giving it. Uncorrelated terms add in power ("3.2 Noise: magnitudes of
-thermal and flicker noise", in Chinese, section 2).
+latch nodes' difference at the decision changes by the integral of h(tau) i(tau) over the strobe,
+where i is a channel's noise current and h the change that a unit charge through the channel at time
+tau makes. A white current of one-sided density S(tau) adds the integral of S h\ :sup:`2`/2 to the
+variance at the decision, and the input's own gain G refers that to the input. For a flat h over a
+window T this is the familiar S/T of an integrate-and-dump, and the earlier estimate, with its
+sinc\ :sup:`2` weighting over the whole window, assumed exactly that. The method is the time-domain
+analysis of "Noise Analysis of Regenerative Comparators for Reconfigurable ADC Architectures" (Nuzzo
+et al., IEEE TCAS-I, 2008), which follows each noise current through the reset, integration and
+regeneration of the strobe, with ngspice measuring h instead of a model giving it. Uncorrelated
+terms add in power ("3.2 Noise: magnitudes of thermal and flicker noise", in Chinese, section 2).
 
-The bench runs in this order:
+``benches/noise.py`` runs in this order:
 
 1. The strobe's timing from one noiseless strobe: the tail turning on (clkb at VDDA/2) and the latch
    nodes reaching VDDA/3, which bound the integration window.
 2. The input that balances the comparator. Runs at that input and 0.1 mV either side set the decision
    time, where the two outer runs part by 20 mV each, and the gain G there. A mismatch draw's offset
-   would drive the base into the rails, so the input is moved onto it first, by a straight line through
-   the runs while they are still 2 mV apart. Any decision time from 5 to 100 mV apart gives the same
-   total within 1 % at ff_hot.
-3. For each mirrored pair of gate sources, 14 runs with a 12 fs x V pulse (10 ps wide) on the topp
-   side's source and its negative on the topn side's, from 0.2 windows before the tail turns on to the
-   decision. Each run's change at the decision, over the pulse's area, is h at that time. The two
-   devices' own responses are h/2 and -h/2 up to their mismatch, and each adds its density/2 times the
-   integral of (h/2)\ :sup:`2`.
+   would drive the base into the rails, so the input is moved onto it first, by a straight line
+   through the runs while they are still 2 mV apart. Any decision time from 5 to 100 mV apart gives
+   the same total within 1 % at ff_hot.
+3. For each mirrored pair of amplifying devices, 14 runs with 2 aC (10 ps wide) driven through the
+   topp side's channel and the same taken back through the topn side's, from 0.2 windows before the
+   tail turns on to the decision. Each run's change at the decision is h at that time, drawn straight
+   between the runs. The two devices' own responses are h/2 and -h/2 up to their mismatch, and each
+   adds its own density, scaled by its current in the base run, times (h/2)\ :sup:`2`/2.
 4. For each pair of reset switches, a step of 0.2 mV on one drain source and -0.2 mV on the other
    while the switches hold their nodes. It stays on, so each node freezes it as its switch opens, and
-   the change at the decision gives the sensitivity to the frozen difference. That difference is the
-   kT/C of the two nodes, read by ``.noise`` over the whole band with the strobe low (kT/C: the
-   default answer to "why is the sampling cap so large", in Vietnamese, section 1). We use the full
-   kT/C here, not the S-curve's source. That source keeps the density of a switch that is fully on,
-   while its bandwidth falls as the switch opens, so it leaves less on the node (see the S-curve below).
+   the change at the decision gives the sensitivity to the frozen difference, which multiplies the
+   frozen kT/C.
 
 Every run of steps 2 to 4 uses reltol 1e-6, because the runs differ by microvolts at the input, and
 starts the SR latch in a set state (see design failures, "Undefined SR latch in the noise bench").
 
-The bench prints each pair's term, the pair's effective window ((integral of h)\ :sup:`2` over the
-integral of h\ :sup:`2`), the groups added in power, the comparator's total, the array's kT/C from
-``benches/noise.sp`` and the total at the converter's input.
+The bench prints each pair's term, the groups added in power, the comparator's total, the array's
+kT/C from ``benches/noise.sp`` and the total at the converter's input. For the pair it also prints its
+effective window ((integral of w)\ :sup:`2` over the integral of w\ :sup:`2`, w being its gm times h)
+and gain_check, the integral of w over the measured gain. gain_check reads 1.19 at ff_hot, so the
+input's own gain is a little below what the pair's gm alone would pass, and the noise is referred
+through the measured gain, which gives the larger figure.
 
 S-curve
 -------
 
 The comparator decides a number of times at each of a few inputs, each input with a seed of its own,
-and a probit fit by maximum likelihood gives the sigma. Its statistical error comes from the fit's
-Fisher information and is printed with it (``scurve_sigma_error_pct``). The full record (``make scurve
-SCURVE_CORNER=ff_hot``, bench ``scurve_record`` in ``benches/scurve.toml``) is 300 decisions at each of
-seven inputs from -0.75 to +0.75 mV with a 5 ns strobe, with about 4 % of error. The CI bench
-``scurve`` takes 75 decisions at each of -0.6, -0.2, 0.2 and 0.6 mV with a 2.5 ns strobe. Its
-error is 9 % at a comparator sigma of 0.37 mV, the redesign's aim of 0.45 mV at the converter's input,
-and 8 to 9 % from 0.3 to 0.6 mV. A strobe whose latch nodes have not parted by a tenth of the supply
-where it is read stops the bench.
+and a probit fit by maximum likelihood gives the sigma. Each amplifying device's channel carries a
+seeded random sequence held for 10 ps, scaled by the root of its own current over the reference
+(``current_scale``, with a floor of 1e-3 of the reference, because the root's slope at zero current
+stops ngspice). Each reset pair's frozen kT/C is a charge of sigma kT over the frozen rms, put on
+its nodes in a 10 ps pulse as clkb falls through VDDA/10 in every strobe, with seeded heights.
+A sequence held for 10 ps with sigma s has a density of 2 s\ :sup:`2` x 10 ps at low frequency,
+which sizes each source.
 
-As a check of the sources, a one-off run of the reset group's deck that also read the drains and the
-latch nodes at each of 200 strobes found 0.44 and 0.78 mV rms of difference as the reset opened, against
-0.49 and 0.95 mV of kT/C from ``.noise``. A one-off run of the bench's response deck at ff_hot with pulses on
-the latch nodes' reset sources, which treats them as the S-curve does, gave 0.32 mV for that term,
-against 0.47 mV from the frozen kT/C.
+The fit's statistical error comes from its Fisher information and is printed with the sigma
+(``scurve_sigma_error_pct``). The full record (``make scurve SCURVE_CORNER=ff_hot``, bench
+``scurve_record`` in ``benches/scurve.toml``) is 300 decisions at each of seven inputs from -0.75 to
++0.75 mV with a 5 ns strobe. The CI bench ``scurve`` takes 75 decisions at each of -0.6, -0.2, 0.2
+and 0.6 mV with a 2.5 ns strobe, about 4 minutes of CPU. Its error is 9 % at a comparator sigma of
+0.37 mV, the redesign's aim of 0.45 mV at the converter's input, and 12 % at 0.6 mV. A strobe whose
+latch nodes have not parted by a tenth of the supply where it is read stops the bench.
 
 Results
 -------

@@ -31,32 +31,6 @@ def test_sampled_ktc_of_a_known_capacitor(tmp_path):
 
 # weighting of white sources by the response
 
-def flat(window=400e-12, gain=50.0, area=1e-14, points=201):
-    """A pair whose topp source has a flat response gain/window over the window, and the topn
-    source the opposite, read with a pulse of the given area: an integrate-and-dump of the input."""
-    taus = np.linspace(0.0, window, points)
-    return taus, np.full(points, area * 2 * gain / window), area
-
-
-@pytest.mark.parametrize("window", [200e-12, 800e-12])
-def test_flat_response_gives_the_integrate_and_dump_noise(window):
-    density, gain = 4e-17, 50.0
-    taus, responses, area = flat(window, gain)
-    variance, response = noise.impulse_variance(taus, responses, 2 * density, area)
-    # two sources of density S at a pair's gates, averaged over T: S/T at the input
-    assert math.sqrt(variance) / gain == pytest.approx(math.sqrt(density / window), rel=1e-6)
-    assert np.trapezoid(response, taus) == pytest.approx(gain, rel=1e-6)
-
-
-def test_sign_of_the_response_does_not_matter_but_its_size_does():
-    taus, responses, area = flat()
-    positive, _ = noise.impulse_variance(taus, responses, 1e-16, area)
-    negative, _ = noise.impulse_variance(taus, -responses, 1e-16, area)
-    doubled, _ = noise.impulse_variance(taus, 2 * responses, 1e-16, area)
-    assert negative == pytest.approx(positive)
-    assert doubled == pytest.approx(4 * positive)
-
-
 def test_effective_window_of_flat_and_ramp_responses():
     taus = np.linspace(0.0, 300e-12, 3001)
     assert noise.effective_window(taus, np.full(len(taus), 7.0)) == pytest.approx(300e-12, rel=1e-6)
@@ -71,17 +45,73 @@ def test_a_response_that_peaks_early_narrows_the_window():
     assert noise.effective_window(taus, peaked) == pytest.approx(240e-12, rel=0.01)
 
 
-@pytest.mark.parametrize("taus, responses, density, area", [
-    ([0.0, 2e-12, 1e-12], [1.0, 1.0, 1.0], 1e-17, 1e-14),
-    ([0.0, 1e-12, 2e-12], [1.0, 1.0], 1e-17, 1e-14),
-    ([0.0, 1e-12], [1.0, 1.0], 1e-17, 1e-14),
-    ([0.0, 1e-12, 2e-12], [1.0, float("nan"), 1.0], 1e-17, 1e-14),
-    ([0.0, 1e-12, 2e-12], [1.0, 1.0, 1.0], -1e-17, 1e-14),
-    ([0.0, 1e-12, 2e-12], [1.0, 1.0, 1.0], 1e-17, 0.0),
-])
-def test_garbled_responses_fail(taus, responses, density, area):
+def channel_case(window=400e-12, on=1.0, response=3e12, charge=2e-18):
+    """A pair of devices whose channels the decision weights by a flat response over the window,
+    with their current switched off after the fraction 'on' of it."""
+    taus = np.linspace(0.0, window, 9)
+    times = np.linspace(0.0, window, 4001)
+    scale = np.where(times <= on * window, 1.0, 0.0)
+    return taus, np.full(len(taus), response * charge), charge, times, (scale, scale)
+
+
+@pytest.mark.parametrize("on", [1.0, 0.5])
+def test_flat_channel_response_gives_the_integrate_and_dump_noise(on):
+    """Two channels of current density I^2 each, integrated on the drains over the time they conduct,
+    against a signal gm v on each: the input sees (I/gm)^2 over the conducting time."""
+    current_density, gm = 4e-17 * 2e-3 ** 2, 2e-3
+    taus, changes, charge, times, scales = channel_case(on=on)
+    variance, inside, half = noise.injected_variance(taus, changes, charge, times, scales,
+                                                     (current_density, current_density))
+    gain = np.trapezoid(gm * scales[0][(times >= 0) & (times <= 400e-12)] * half, inside)
+    assert gain == pytest.approx(gm * 3e12 / 2 * 400e-12 * on, rel=2e-3)
+    assert math.sqrt(variance) / gain == pytest.approx(math.sqrt(4e-17 / (on * 400e-12)), rel=2e-3)
+    assert noise.effective_window(inside, scales[0][(times >= 0) & (times <= 400e-12)] * half) == pytest.approx(
+        on * 400e-12, rel=2e-3)
+
+
+def test_each_device_adds_its_own_density():
+    taus, changes, charge, times, scales = channel_case()
+    both, _, _ = noise.injected_variance(taus, changes, charge, times, scales, (1e-17, 1e-17))
+    one, _, _ = noise.injected_variance(taus, changes, charge, times, scales, (2e-17, 0.0))
+    other, _, _ = noise.injected_variance(taus, changes, charge, times, scales, (0.0, 2e-17))
+    assert one == pytest.approx(both) and other == pytest.approx(both)
+    doubled, _, _ = noise.injected_variance(taus, 2 * changes, charge, times, scales, (1e-17, 1e-17))
+    assert doubled == pytest.approx(4 * both)
+    negative, _, _ = noise.injected_variance(taus, -changes, charge, times, scales, (1e-17, 1e-17))
+    assert negative == pytest.approx(both)
+
+
+def test_response_between_pulses_is_drawn_straight():
+    taus = np.array([0.0, 100e-12, 200e-12])
+    times = np.linspace(0.0, 200e-12, 2001)
+    scales = (np.ones(len(times)), np.ones(len(times)))
+    variance, _, _ = noise.injected_variance(taus, [0.0, 1.0, 0.0], 1.0, times, scales, (2.0, 2.0))
+    # a triangle of height 1/2 over 200 ps: integral of its square is (1/4)(200 ps)/3
+    assert variance == pytest.approx(2 * 0.25 * 200e-12 / 3, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    dict(charge=0.0), dict(densities=(1e-17, -1e-17)), dict(densities=(1e-17,)),
+    dict(times=np.linspace(1e-9, 2e-9, 50)), dict(changes=[1.0, float("nan")] + [1.0] * 7),
+    dict(taus=np.linspace(0.0, 400e-12, 9)[::-1]), dict(scales=(np.ones(4001), np.full(4001, np.nan)))])
+def test_garbled_channel_inputs_fail(change):
+    taus, changes, charge, times, scales = channel_case()
+    arguments = dict(taus=taus, changes=changes, charge=charge, times=times, scales=scales,
+                     densities=(1e-17, 1e-17))
+    arguments.update(change)
+    if "times" in change:
+        arguments["scales"] = (np.ones(50), np.ones(50))
     with pytest.raises(ValueError):
-        noise.impulse_variance(taus, responses, density, area)
+        noise.injected_variance(**arguments)
+
+
+def test_channels_run_from_source_to_drain_through_the_subcircuits():
+    found = noise.channels((ROOT / "spice" / "comparator.spice").read_text())
+    assert found["xinp"] == ("xdut.xinput.xinp", "xdut.xinput.tail", "xdut.dp")
+    assert found["xinn"] == ("xdut.xinput.xinn", "xdut.xinput.tail", "xdut.dn")
+    assert found["xlpp"] == ("xdut.xlpp", "xdut.dn", "xdut.latp")
+    assert found["xlnn"] == ("xdut.xlnn", "0", "xdut.latn")
+    assert set(found) == {"xinp", "xinn", "xlpp", "xlpn", "xlnp", "xlnn"}
 
 
 def test_groups_add_their_pairs_in_power():
@@ -136,11 +166,15 @@ def test_balance_moves_the_input_onto_the_offset(offset):
 def test_read_response_reads_wrdata_columns(tmp_path):
     path = tmp_path / "run.txt"
     times = np.linspace(0.0, 1e-9, 20)
-    np.savetxt(path, np.column_stack([times, 2 * times]))
+    np.savetxt(path, np.column_stack([times, 2 * times, times, 3 * times, times, -times]))
     response = noise.read_response(path)
     assert noise.value_at(response, 0.5e-9) == pytest.approx(1e-9)
     with pytest.raises(ValueError, match="outside"):
         noise.value_at(response, 2e-9)
+    _, difference, first, second = noise.read_response(path, columns=3)
+    assert first[-1] == pytest.approx(3e-9) and second[-1] == pytest.approx(-1e-9)
+    with pytest.raises(ValueError):
+        noise.read_response(path, columns=4)
 
 
 @pytest.mark.parametrize("content", ["", "0 1\n1e-12 2\n", "0 x\n" * 20, "0 nan\n" * 20])
@@ -157,15 +191,18 @@ def test_missing_short_or_garbled_responses_fail(tmp_path, content):
 
 def test_pulses_are_set_back_and_the_input_restored():
     deck = noise.response_deck("h.spice", "n.spice", [
-        ("a", [noise.pulse("v.xdut.vnoise_xinp", 1e-3, 1e-9)]),
-        ("b", noise.input_alters(2e-4))], stop=3e-9, vin=1e-4)
+        ("a", [noise.pulse("iinject_xinp", 1e-3, 1e-9)], ["@n.xdut.xinput.xinp.nsg13_lv_pmos[gm]"]),
+        ("b", noise.input_alters(2e-4), [])], stop=3e-9, vin=1e-4,
+        injections={"xinp": ("xdut.xinput.tail", "xdut.dp")})
     lines = deck.split("\n")
-    first = lines.index("wrdata run_a.txt difference")
-    assert lines[first + 1] == "alter @v.xdut.vnoise_xinp[pulse] = [ 0 0 1n 1p 1p 1p 1 ]"
+    first = lines.index("wrdata run_a.txt difference @n.xdut.xinput.xinp.nsg13_lv_pmos[gm]")
+    assert lines[first + 1] == "alter @iinject_xinp[pulse] = [ 0 0 1n 1p 1p 1p 1 ]"
     second = lines.index("wrdata run_b.txt difference")
     assert lines[second + 1:second + 3] == noise.input_alters(1e-4)
     assert "vinp srcp 0 0.43005" in deck and "vinn srcn 0 0.42995" in deck
     assert ".ic v(outp)=0 v(outn)={vdd}" in deck
+    assert "iinject_xinp xdut.xinput.tail xdut.dp dc 0 pulse(0 0 1n 1p 1p 1p 1)" in deck
+    assert "save v(xdut.latp) v(xdut.latn) @n.xdut.xinput.xinp.nsg13_lv_pmos[gm]" in deck
 
 
 def test_pulse_is_centred_on_its_time_with_the_asked_area():

@@ -170,21 +170,24 @@ COMPARATOR = (ROOT / "spice" / "comparator.spice").read_text()
 
 def test_every_listed_device_gets_its_own_source():
     text = scurve.noisy_netlist(COMPARATOR)
-    sources = [line for line in text.split("\n") if line.startswith("vnoise_")]
-    named = {line.split()[0].removeprefix("vnoise_") for line in sources}
-    listed = {name for group in scurve.GROUPS.values() for name in group}
-    assert named == listed
-    assert len(sources) == len(listed) + len(scurve.LATCH)
+    gated = set(scurve.GROUPS["pair"]) | set(scurve.GROUPS["latch"])
+    for prefix, names in (("vsense_", gated), ("vrandom_", gated), ("bnoise_", gated),
+                          ("vnoise_", set(scurve.GROUPS["reset"]))):
+        body = text.split(".subckt comparator_latch_noisy")[0]
+        assert {line.split()[0].removeprefix(prefix) for line in body.split("\n") if line.startswith(prefix)} == names
     assert "xrdp dp_xrdp clkb vss vss" in text
-    assert "xinp dp inp_xinp tail vdda" in text
-    assert "xlnp latp latn_xlnp vss vss" in text
+    assert "xinp dp_xinp inp tail vdda" in text
+    assert "bnoise_xinp tail dp i=v(random_xinp)*sqrt(sqrt(i(vsense_xinp)^2 + (0.001*{iref_xinp})^2)/{iref_xinp})" in text
+    assert "bnoise_xlnp vss latp i=" in text
     assert ".subckt comparator_noisy vdda vss inp inn clk outp outn" in text
     assert "comparator_input_noisy" in text.split(".subckt comparator_noisy")[1]
+    latch = text.split(".subckt comparator_latch_noisy")[1]
+    assert latch.count("bnoise_") == len(scurve.LATCH) and "xinp" not in latch and "xrdp" not in latch
 
 
 def test_quiet_sources_are_pulses_of_zero_height():
     text = scurve.noisy_netlist(COMPARATOR, scurve.quiet_source)
-    assert "vnoise_xlpp latn_xlpp latn dc 0 pulse(0 0 1n 1p 1p 1p 1)" in text
+    assert "vrandom_xlpp random_xlpp 0 dc 0 pulse(0 0 1n 1p 1p 1p 1)" in text
     assert "trrandom" not in text
 
 
@@ -214,8 +217,8 @@ def test_a_new_pair_in_a_group_gets_its_sources(monkeypatch):
 def test_source_paths_follow_the_subcircuits():
     paths = scurve.source_paths(COMPARATOR)
     assert paths["xinp"] == "v.xdut.xinput.vnoise_xinp"
-    assert paths["xlnn"] == "v.xdut.vnoise_xlnn"
     assert paths["xrdp"] == "v.xdut.vnoise_xrdp"
+    assert scurve.source_paths(COMPARATOR, "vsense")["xlnn"] == "v.xdut.vsense_xlnn"
 
 
 def test_models_and_reset_nodes_come_from_the_netlist():
@@ -230,33 +233,26 @@ def test_models_and_reset_nodes_come_from_the_netlist():
 MODELS = scurve.device_models(COMPARATOR)
 
 
-def sizing_logs(pair_gain=2.0):
-    logs = {"pair": f"onoise_spectrum = {pair_gain * 5e-9}\ninoise_spectrum = 5e-9\n"
-                    f"onoise_n.xpair.xinp.nsg13_lv_pmos = {pair_gain * 3e-9}\n"
-                    f"onoise_n.xpair.xinn.nsg13_lv_pmos = {pair_gain * 4e-9}\n",
-            "reset_xrdp": "onoise_n.xreset.xrdp.nsg13_lv_nmos = 5e-9\nonoise_n.xreset.xrdn.nsg13_lv_nmos = 6e-9\n"
-                          "frozen_mv = 0.5\n",
-            "reset_xrlp": "onoise_n.xreset.xrlp.nsg13_lv_nmos = 7e-9\nonoise_n.xreset.xrln.nsg13_lv_nmos = 8e-9\n"
-                          "frozen_mv = 0.9\n",
+def sizing_logs():
+    logs = {"pair": "i(v.xpair.vsense_xinp) = -2e-4\ni(v.xpair.vsense_xinn) = 3e-4\n"
+                    "onoise_n.xpair.xinp.nsg13_lv_pmos = 3e-9\nonoise_n.xpair.xinn.nsg13_lv_pmos = 4e-9\n",
+            "reset_xrdp": "frozen_mv = 0.5\n",
+            "reset_xrlp": "frozen_mv = 0.9\n",
             "latch": ""}
     for index, name in enumerate(scurve.LATCH):
         model = MODELS[name]
-        logs["latch"] += (f"@n.xlatch.{name}.{model}[gm] = {1e-4 * (index + 1)}\n"
+        logs["latch"] += (f"i(v.xlatch.vsense_{name}) = {1e-5 * (index + 1)}\n"
                           f"onoise_n.xlatch.{name}.{model} = {2e-8 * (index + 1)}\n")
     return logs
 
 
-HELD = scurve.reset_pairs(COMPARATOR)
-
-
-def test_densities_refer_each_device_to_its_own_lead():
-    found = scurve.densities(sizing_logs(), MODELS, HELD)
-    assert found["xinp"] == pytest.approx(9e-18)
-    assert found["xinn"] == pytest.approx(16e-18)
-    assert found["xrdn"] == pytest.approx(36e-18)
-    assert found["xrln"] == pytest.approx(64e-18)
-    # 2e-8 V over 1 kohm of sense is 2e-11 A/rtHz, over 1e-4 S of gm is 2e-7 V/rtHz
-    assert all(found[name] == pytest.approx(4e-14) for name in scurve.LATCH)
+def test_densities_are_each_channel_current_with_its_drain_current():
+    found = scurve.densities(sizing_logs(), MODELS)
+    # 3e-9 V over the 1 kohm sense is 3e-12 A/rtHz
+    assert found["xinp"] == pytest.approx((9e-24, 2e-4))
+    assert found["xinn"] == pytest.approx((16e-24, 3e-4))
+    assert found["xlnn"] == pytest.approx(((8e-11) ** 2, 4e-5))
+    assert set(found) == set(scurve.GROUPS["pair"]) | set(scurve.LATCH)
 
 
 def test_frozen_noise_is_read_per_reset_pair():
@@ -265,17 +261,45 @@ def test_frozen_noise_is_read_per_reset_pair():
 
 def test_densities_need_every_figure():
     logs = sizing_logs()
-    logs["reset_xrlp"] = logs["reset_xrlp"].replace("xrln", "xrlx")
-    with pytest.raises(ValueError, match="xrln"):
-        scurve.densities(logs, MODELS, HELD)
+    logs["pair"] = logs["pair"].replace("xinn.nsg13", "xinx.nsg13")
+    with pytest.raises(ValueError, match="xinn"):
+        scurve.densities(logs, MODELS)
     logs = sizing_logs()
-    logs["latch"] = logs["latch"].replace("[gm] = 0.0001", "[gm] = 0")
-    with pytest.raises(ValueError, match="transconductance"):
-        scurve.densities(logs, MODELS, HELD)
+    logs["latch"] = logs["latch"].replace("vsense_xlpp) = 1e-05", "vsense_xlpp) = 0")
+    with pytest.raises(ValueError, match="no current"):
+        scurve.densities(logs, MODELS)
     logs = sizing_logs()
     logs["reset_xrdp"] = logs["reset_xrdp"].replace("frozen_mv = 0.5", "frozen_mv = nan")
     with pytest.raises(ValueError, match="frozen"):
         scurve.frozen_noise(logs)
+
+
+def test_current_scale_follows_the_root_of_the_current():
+    assert scurve.current_scale(2e-4, 2e-4) == pytest.approx(1.0, rel=1e-5)
+    assert scurve.current_scale(-8e-4, 2e-4) == pytest.approx(2.0, rel=1e-5)
+    assert scurve.current_scale(0.0, 2e-4) == pytest.approx(math.sqrt(scurve.CURRENT_FLOOR))
+
+
+def test_frozen_pulses_put_each_charge_on_the_first_node():
+    line = scurve.frozen_pulses(("xdut.dp", "xdut.dn"), [2e-17, -1e-17], [1e-9, 3e-9])
+    minus, plus, wave = line.split(" ", 2)
+    # a current source drives from its first node through itself into its second
+    assert (minus, plus) == ("xdut.dn", "xdut.dp")
+    values = [float(value) for value in wave.removeprefix("pwl(").removesuffix(")").split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    first = times < 2e-9
+    assert np.trapezoid(currents[first], times[first]) == pytest.approx(2e-17, rel=1e-6)
+    assert np.trapezoid(currents[~first], times[~first]) == pytest.approx(-1e-17, rel=1e-6)
+    assert times[1] == pytest.approx(1e-9)
+
+
+def test_level_deck_carries_the_sources_and_the_frozen_charges():
+    deck = scurve.level_deck("h", "n", 0.5, 7, {"xinp": (1e-9, 2e-4)}, 2.5e-9, 1.6e-9, 3,
+                             {"xrdp": "xdut.dn xdut.dp pwl(0 0 1n 0)"})
+    assert ".param sigma_xinp=1e-09 iref_xinp=0.0002" in deck
+    assert "ifrozen_xrdp xdut.dn xdut.dp pwl(0 0 1n 0)" in deck
+    assert "tran 5e-12 9.5e-09" in deck
 
 
 def test_source_groups_pick_their_devices():
