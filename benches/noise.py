@@ -171,14 +171,18 @@ def effective_window(taus, response):
 def balance(vin, base, plus, minus, after):
     """One step towards the input that balances the comparator, from a base run at vin and runs
     INPUT_STEP either side. Returns the decision time and the gain there, and None for the input
-    when the base is balanced, or else the input that a straight line through the early responses
-    says will balance it."""
+    when the base is balanced at the decision, or else the input that a straight line says will
+    balance it: through the early responses while the base is out of the outer runs' reach at the
+    decision and still apart from them early on, and else through the decision."""
     decision = observation_time(plus, minus, after=after)
     gain = (value_at(plus, decision) - value_at(minus, decision)) / (2 * INPUT_STEP)
-    if abs(value_at(base, decision)) <= DECISION_LEVEL:
+    offset = value_at(base, decision)
+    if abs(offset) <= DECISION_LEVEL:
         return None, decision, gain
     early = observation_time(plus, minus, level=DECISION_LEVEL / 10, after=after)
     slope = (value_at(plus, early) - value_at(minus, early)) / (2 * INPUT_STEP)
+    if abs(offset) <= 5 * DECISION_LEVEL or abs(value_at(base, early)) <= DECISION_LEVEL / 100:
+        return vin - offset / gain, decision, gain
     return vin - value_at(base, early) / slope, decision, gain
 
 

@@ -163,6 +163,25 @@ def test_balance_moves_the_input_onto_the_offset(offset):
     assert balanced == pytest.approx(offset, rel=1e-3)
 
 
+@pytest.mark.parametrize("late", [3e-4, -2e-3])
+def test_balance_steps_on_an_offset_that_appears_late(late):
+    """A latch offset that only shows once the latch regenerates leaves the early responses balanced,
+    so the step must come from the decision time."""
+    def run(vin):
+        times, values = regenerating(0.0, vin)
+        return times, values + 40 * late * np.exp(np.clip(times - 1.02e-9, 0, None) / 50e-12) * (times > 1.02e-9)
+
+    vin = 0.0
+    assert abs(noise.value_at(run(0.0), 1.08e-9)) > noise.DECISION_LEVEL
+    for _ in range(noise.BALANCE_TRIES):
+        balanced, decision, gain = noise.balance(vin, run(vin), run(vin + 1e-4), run(vin - 1e-4), after=0.0)
+        if balanced is None:
+            break
+        vin = balanced
+    assert balanced is None
+    assert abs(noise.value_at(run(vin), decision)) <= noise.DECISION_LEVEL
+
+
 def test_read_response_reads_wrdata_columns(tmp_path):
     path = tmp_path / "run.txt"
     times = np.linspace(0.0, 1e-9, 20)
