@@ -17,8 +17,9 @@ import blocks
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS_MV = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
 DECISIONS = 300
-PERIOD = 5e-9
+PERIOD = 5.2e-9
 HIGH = 3.2e-9
+MIN_RESET = 2e-9
 START = 2e-9
 CURRENT_FLOOR = 1e-3
 WINDOW_CLOCK = 1e-9
@@ -487,9 +488,12 @@ def lookup(found, name):
 
 
 def chosen_sources(text, names):
-    """The devices whose sources stay on, from a list of groups; empty keeps them all."""
+    """The devices whose sources stay on, from a list of groups; empty keeps them all, and none keeps
+    none, which leaves the spread that the bench itself adds."""
     if not text.strip():
         return set(names)
+    if text.strip() == "none":
+        return set()
     chosen = set()
     for group in text.split(","):
         if group.strip() not in GROUPS:
@@ -516,6 +520,11 @@ def options(arguments, environment):
     high = float(given.get("high", HIGH))
     if len(levels) < 2 or decisions < 1 or not 0 < high < period:
         raise ValueError("need two or more levels, one or more decisions and a high time inside the period")
+    # Each decision kicks the inputs, which recover through 50 ohm into the array-sized top nodes
+    # (about 0.19 ns). With 1 ns of reset the previous decision still moved the next one's trip point
+    # by 0.1 to 0.3 mV, and no source on, decisions alternated at 0.1 mV; with 2 ns none moved at 0.02 mV.
+    if period - high < MIN_RESET - 1e-15:
+        raise ValueError(f"the clock must stay low for {MIN_RESET * 1e9:g} ns or more, so that the inputs recover")
     return levels, decisions, period, high
 
 

@@ -97,6 +97,9 @@ terms add in power ("3.2 Noise: magnitudes of thermal and flicker noise", in Chi
 Every run of steps 2 to 4 uses reltol 1e-6, because the runs differ by microvolts at the input, and
 starts the SR latch in a set state (see design failures, "Undefined SR latch in the noise bench").
 
+The model (``benches/model_bench.py``) takes the comparator's noise and the array's kT/C from this
+estimate in each of its runs, through ``benches/blocks.py``.
+
 The bench prints each pair's term, the groups added in power, the comparator's total, the array's
 kT/C from ``benches/noise.sp`` and the total at the converter's input. For the pair it also prints its
 effective window ((integral of w)\ :sup:`2` over the integral of w\ :sup:`2`, w being its gm times h)
@@ -127,9 +130,10 @@ latch nodes have not parted by a tenth of the supply where it is read stops the 
 Results
 -------
 
-Estimate from ``signoff sim signoff/scratch_noise.toml noise_ltv --corner CORNER`` (the noise bench's
-command, schematic comparator, extracted CDAC). S-curve from ``make scurve`` with 2100 decisions at
-each corner (schematic).
+Estimate from ``signoff sim`` of the noise bench's command (``python3 benches/noise.py``) at each
+corner on commit 58e5f93 (schematic comparator, extracted CDAC). S-curve from ``signoff sim`` of ``benches/scurve.py`` with 150 decisions at each of four inputs
+(-0.3, -0.1, 0.1 and 0.3 mV at ss_cold, -0.6, -0.25, 0.25 and 0.6 mV at tt, -1.0, -0.4, 0.4 and
+1.0 mV at ff_hot), with strobes of 5, 3 and 2.5 ns (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -147,54 +151,56 @@ each corner (schematic).
      - 1785
      - 671
    * - pair's effective window, ps
-     - 428
-     - 1021
-     - 234
+     - 494
+     - 1114
+     - 292
    * - pair, mV rms
-     - 0.243
-     - 0.165
-     - 0.323
+     - 0.223
+     - 0.150
+     - 0.299
+   * - latch (PMOS, NMOS), mV rms
+     - 0.259 (0.232, 0.116)
+     - 0.107 (0.094, 0.052)
+     - 0.501 (0.443, 0.234)
    * - reset (drains, latch nodes), mV rms
      - 0.243 (0.067, 0.234)
      - 0.102 (0.034, 0.096)
      - 0.484 (0.116, 0.470)
-   * - latch (PMOS, NMOS), mV rms
-     - 0.167 (0.154, 0.064)
-     - 0.075 (0.059, 0.047)
-     - 0.345 (0.314, 0.143)
    * - comparator, estimate, mV rms
-     - 0.382
-     - 0.208
-     - 0.676
-   * - comparator, S-curve, mV rms
-     - 0.363
-     - SSCURVE
-     - 0.61
+     - 0.420
+     - 0.211
+     - 0.758
+   * - comparator, S-curve, mV rms (statistical error)
+     - 0.464 (6.8 %)
+     - 0.204 (6.7 %)
+     - 0.729 (6.7 %)
    * - estimate over S-curve
-     - 1.05
-     - SSRATIO
-     - 1.11
+     - 0.91
+     - 1.03
+     - 1.04
    * - sampled kT/C, mV rms
      - 0.050
      - 0.042
      - 0.057
-   * - input_noise, mV rms
-     - 0.46
-     - 0.25
-     - 0.82
+   * - input_noise (estimate), mV rms
+     - 0.51
+     - 0.26
+     - 0.91
 
-The ff_hot S-curve is the record from before this bench changed, with the same sources. By groups it
-gave 0.32 mV for the pair, 0.29 mV for the reset and 0.39 mV for the latch (three inputs of 200
-decisions each, about 10 % of error), against the estimate's 0.32, 0.48 and 0.35 mV. The estimate
-sits above the S-curve at every corner, by its reset term, and agrees with it on the pair and the latch
-within the S-curve's error.
+The estimate and the S-curve agree within the S-curve's statistical error at ss_cold and ff_hot, and
+within 1.4 of it at tt. RECORD_TT
 
-The earlier estimate read 0.25, 0.16 and 0.34 mV at the comparator. It weighted the pair over the
-whole window, although at ff_hot the drains' difference stops counting after about half of it (the
-effective window is 234 of 438 ps), and it referred each frozen kT/C through a gain read at one
-instant. Its transients also started with the SR latch undefined, which moved its gains.
+The earlier estimate read 0.25, 0.16 and 0.34 mV at the comparator, and the earlier S-curve 0.61 mV at
+ff_hot. The estimate weighted the pair over the whole window, although the pair's effective window is
+about two thirds of it (292 of 438 ps at ff_hot), and it referred each frozen kT/C through a gain read
+at one instant. Its transients also started with the SR latch undefined, which moved its gains. Both
+put the noise of the amplifying devices in series with their gates and sized the latch's sources
+with the density of a device fully held, and the S-curve gave its reset switches the noise of a
+switch fully on.
 
-At ff_hot the comparator gives 0.82 mV at the converter's input, over the specification's 0.5 mV, on
-both the estimate and the S-curve. It is the same shortfall of gain before the latch that leaves the
-comparator_offset row unmet there (design failures, "Comparator offset at ff_hot"), and the remedy is
-the same: more gain from the pair before the latch takes over.
+The comparator gives 0.91 mV at the converter's input at ff_hot and 0.51 mV at tt, over the
+specification's 0.5 mV, on both methods. The latch and the reset of its nodes carry most of it at
+ff_hot, where the drains reach the latch's threshold soonest and the pair has given the signal the
+least gain. It is the same shortfall of gain before the latch that leaves the comparator_offset row
+unmet there (design failures, "Comparator offset at ff_hot"), and the remedy is the same: more gain
+from the pair before the latch takes over.

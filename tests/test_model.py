@@ -291,6 +291,30 @@ def test_converter_refers_the_comparator_to_the_input():
     assert adc.input_gain == pytest.approx(1.0)
 
 
+def test_noise_block_runs_the_estimate_and_reads_its_figures(monkeypatch, tmp_path):
+    import noise
+
+    calls = []
+
+    def estimate(folder, header, netlist):
+        calls.append((folder, header, netlist))
+        return "comparator_noise_mv = 0.7\nktc_noise_mv = 0.06\ninput_noise_mv = 0.85\n"
+
+    monkeypatch.setattr(noise, "estimate", estimate)
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: pytest.fail("the noise block ran a deck"))
+    figures = blocks.run_blocks(tmp_path, "h.spice", "n.spice", names=("noise",))
+    assert calls == [(tmp_path, "h.spice", "n.spice")]
+    assert figures == {"noise": {"comparator_noise_mv": 0.7, "ktc_noise_mv": 0.06}}
+
+
+def test_noise_block_fails_without_its_figure(monkeypatch, tmp_path):
+    import noise
+
+    monkeypatch.setattr(noise, "estimate", lambda *arguments: "ktc_noise_mv = 0.06\n")
+    with pytest.raises(ValueError, match="comparator_noise_mv"):
+        blocks.run_blocks(tmp_path, "h.spice", "n.spice", names=("noise",))
+
+
 def test_positive_comparator_offset_raises_the_codes():
     top_lsb_mv = 0.8 * 2000 / 1024
     adc, _ = blocks.converter(block_figures(offset_mv=top_lsb_mv), 1.0, noise=False)

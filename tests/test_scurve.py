@@ -90,16 +90,16 @@ def test_fisher_error_falls_as_the_root_of_the_decisions():
 # options
 
 def test_arguments_set_the_record_and_the_environment_overrides_them():
-    levels, decisions, period, high = scurve.options(["--levels=-0.6,0.6", "--decisions=150", "--period=2.5e-9",
-                                                      "--high=1.4e-9"], {})
-    assert (levels, decisions, period, high) == ([-0.6, 0.6], 150, 2.5e-9, 1.4e-9)
+    levels, decisions, period, high = scurve.options(["--levels=-0.6,0.6", "--decisions=150", "--period=3.6e-9",
+                                                      "--high=1.6e-9"], {})
+    assert (levels, decisions, period, high) == ([-0.6, 0.6], 150, 3.6e-9, 1.6e-9)
     levels, decisions, _, _ = scurve.options(["--decisions=150"], {"SCURVE_DECISIONS": "40", "SCURVE_LEVELS": "0,1"})
     assert (levels, decisions) == ([0.0, 1.0], 40)
     assert scurve.options([], {})[:2] == (list(scurve.LEVELS_MV), scurve.DECISIONS)
 
 
 @pytest.mark.parametrize("arguments", [["--levels=0.5"], ["--decisions=0"], ["--high=6e-9"], ["--seed=3"],
-                                       ["--levels="], ["--levels=0,x"]])
+                                       ["--levels="], ["--levels=0,x"], ["--period=2.5e-9", "--high=1.6e-9"]])
 def test_bad_options_fail(arguments):
     with pytest.raises(ValueError):
         scurve.options(arguments, {})
@@ -306,6 +306,7 @@ def test_source_groups_pick_their_devices():
     names = {"xinp": 1, "xinn": 1, "xrdp": 1, "xlpp": 1}
     assert scurve.chosen_sources("", names) == set(names)
     assert scurve.chosen_sources("pair", names) == {"xinp", "xinn"}
+    assert scurve.chosen_sources("none", names) == set()
     assert scurve.chosen_sources("reset,latch", names) == set(scurve.GROUPS["reset"]) | set(scurve.LATCH)
     with pytest.raises(ValueError, match="tail"):
         scurve.chosen_sources("pair,tail", names)
