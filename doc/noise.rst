@@ -5,11 +5,11 @@ The noise row (input_noise, the specification's 0.5 mV rms) adds the kT/C that t
 comparator's own noise, referred to the converter's input through the 0.83 attenuation of the top
 nodes. ngspice has no periodic noise analysis and its devices are silent in a transient, so we give the
 comparator seeded noise sources of our own and find its noise from them in two ways. The noise bench
-(``benches/noise.py``) follows the comparator's response to an impulse in each source through the
-strobe, which takes about a minute of CPU a corner. The S-curve (``benches/scurve.py``) lets the same
-sources run as random sequences and fits the comparator's decisions, which takes 45 minutes for a
-record of 2100 decisions. The row holds the first at every corner, and a short S-curve holds the same
-limit at ff_hot in CI.
+(``benches/noise.py``) follows the comparator's response to a charge through each noisy channel over
+the strobe, which takes 22 to 36 s of CPU a corner. The S-curve (``benches/scurve.py``) lets the same
+sources run as random sequences and fits the comparator's decisions, which takes about 0.7 s of CPU a
+decision. The row holds the first at every corner, and a short S-curve holds the same limit at ff_hot
+in CI.
 
 Noise sources
 -------------
@@ -122,10 +122,19 @@ which sizes each source.
 The fit's statistical error comes from its Fisher information and is printed with the sigma
 (``scurve_sigma_error_pct``). The full record (``make scurve SCURVE_CORNER=ff_hot``, bench
 ``scurve_record`` in ``benches/scurve.toml``) is 300 decisions at each of seven inputs from -0.75 to
-+0.75 mV with a 5 ns strobe. The CI bench ``scurve`` takes 75 decisions at each of -0.6, -0.2, 0.2
-and 0.6 mV with a 2.5 ns strobe, about 4 minutes of CPU. Its error is 9 % at a comparator sigma of
-0.37 mV, the redesign's aim of 0.45 mV at the converter's input, and 12 % at 0.6 mV. A strobe whose
-latch nodes have not parted by a tenth of the supply where it is read stops the bench.
++0.75 mV with a 5.2 ns strobe, with an error of about 4 %. The CI bench ``scurve`` takes 75 decisions
+at each of -0.6, -0.2, 0.2 and 0.6 mV with a 3.6 ns strobe, about 4 minutes of CPU. Its error is 9 %
+at a comparator sigma of 0.37 mV (the redesign's aim of 0.45 mV at the converter's input), 10 % at
+0.45 mV and 13 % at 0.73 mV, a little more if the comparator's own offset moves the curve off the
+inputs. With 150 decisions at each input it is 6.6 % at 0.37 mV, for twice the CPU.
+
+The clock must stay low for 2 ns between decisions. Each decision kicks the inputs, which recover
+through the 50 ohm sources into top nodes of the array's size (about 0.19 ns). With about 1 ns low,
+the previous decision moved the next one's trip point by 0.1 to 0.3 mV: with every source off, the
+decisions at +-0.1 mV alternated, which the fit read as 0.19 mV of noise. With 2 ns low, every
+decision at +-0.02 mV went the way of its input. ``SCURVE_SOURCES=none`` repeats that check, and
+``benches/scurve.py`` refuses a shorter low phase. A strobe whose latch nodes have not parted by a
+tenth of the supply where it is read stops the bench.
 
 Results
 -------
@@ -133,7 +142,8 @@ Results
 Estimate from ``signoff sim`` of the noise bench's command (``python3 benches/noise.py``) at each
 corner on commit 58e5f93 (schematic comparator, extracted CDAC). S-curve from ``signoff sim`` of ``benches/scurve.py`` with 150 decisions at each of four inputs
 (-0.3, -0.1, 0.1 and 0.3 mV at ss_cold, -0.6, -0.25, 0.25 and 0.6 mV at tt, -1.0, -0.4, 0.4 and
-1.0 mV at ff_hot), with strobes of 5, 3 and 2.5 ns (schematic).
+1.0 mV at ff_hot), with strobes of 5, 4 and 3.6 ns and the clock low for 1.8, 2 and 2 ns (schematic,
+commit c5b59de with the strobe set through SCURVE_PERIOD and SCURVE_HIGH).
 
 .. list-table::
    :header-rows: 1
@@ -171,13 +181,13 @@ corner on commit 58e5f93 (schematic comparator, extracted CDAC). S-curve from ``
      - 0.211
      - 0.758
    * - comparator, S-curve, mV rms (statistical error)
-     - 0.464 (6.8 %)
+     - 0.360 (6.2 %)
      - 0.204 (6.7 %)
-     - 0.729 (6.7 %)
+     - 0.676 (6.5 %)
    * - estimate over S-curve
-     - 0.91
+     - 1.17
      - 1.03
-     - 1.04
+     - 1.12
    * - sampled kT/C, mV rms
      - 0.050
      - 0.042
@@ -187,8 +197,13 @@ corner on commit 58e5f93 (schematic comparator, extracted CDAC). S-curve from ``
      - 0.26
      - 0.91
 
-The estimate and the S-curve agree within the S-curve's statistical error at ss_cold and ff_hot, and
-within 1.4 of it at tt. RECORD_TT
+The estimate sits above the S-curve at every corner, by 3 % at ss_cold (within the S-curve's
+statistical error), 12 % at ff_hot and 17 % at tt, where it misses the 15 % that the review asked for.
+The cause at tt is open. With only the reset's frozen kT/C on, the S-curve at tt gave 0.207 mV (6.4 %)
+against the estimate's 0.243 mV, the same 17 %. The two methods freeze that kT/C differently: the
+estimate holds each node at its noise voltage through the switch until the switch opens, and the
+S-curve puts the same variance on as a charge once clkb has fallen through VDDA/10, when the
+integration has begun.
 
 The earlier estimate read 0.25, 0.16 and 0.34 mV at the comparator, and the earlier S-curve 0.61 mV at
 ff_hot. The estimate weighted the pair over the whole window, although the pair's effective window is
