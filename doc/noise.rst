@@ -209,12 +209,11 @@ The earlier estimate read 0.25, 0.16 and 0.34 mV at the comparator, and the earl
 ff_hot. The estimate weighted the pair over the whole window, although the pair's effective window is
 about two thirds of it (292 of 438 ps at ff_hot), and it referred each frozen kT/C through a gain read
 at one instant. Its transients also started with the SR latch undefined, which moved its gains. Both
-put the noise of the amplifying devices in series with their gates and sized the latch's sources
-with the density of a device fully held, and the S-curve gave its reset switches the noise of a
-switch fully on.
+put the amplifying devices' noise in series with their gates, and the S-curve gave its reset
+switches the noise of a switch fully on and kept the clock low for only 1.8 ns.
 
-The comparator gives 0.91 mV at the converter's input at ff_hot and 0.51 mV at tt, over the
-specification's 0.5 mV, on both methods. The latch and the reset of its nodes carry most of it at
+At the converter's input the comparator gives 0.91 mV at ff_hot on the estimate and 0.82 mV on the
+S-curve, over the specification's 0.5 mV, and 0.51 mV at tt on the estimate (0.44 mV on the S-curve). The latch and the reset of its nodes carry most of it at
 ff_hot, where the drains reach the latch's threshold soonest and the pair has given the signal the
 least gain. It is the same shortfall of gain before the latch that leaves the comparator_offset row
 unmet there (design failures, "Comparator offset at ff_hot"), and the remedy is the same: more gain
