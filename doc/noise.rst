@@ -210,7 +210,7 @@ ff_hot. The estimate weighted the pair over the whole window, although the pair'
 about two thirds of it (292 of 438 ps at ff_hot), and it referred each frozen kT/C through a gain read
 at one instant. Its transients also started with the SR latch undefined, which moved its gains. Both
 put the amplifying devices' noise in series with their gates, and the S-curve gave its reset
-switches the noise of a switch fully on and kept the clock low for only 1.8 ns.
+switches the noise of a switch fully on.
 
 At the converter's input the comparator gives 0.91 mV at ff_hot on the estimate and 0.82 mV on the
 S-curve, over the specification's 0.5 mV, and 0.51 mV at tt on the estimate (0.44 mV on the S-curve). The latch and the reset of its nodes carry most of it at
