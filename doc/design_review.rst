@@ -198,3 +198,46 @@ from the clean-clone CI run of commit cecbc74, and the others from the runs name
      - serious
      - Every LSB inverter has the width of the MSB driver with the same units, the MSB drivers doubled (b9 16 um PMOS and 6 um NMOS), and the lift driver to 16 um so that it still leads the bits. An NMOS holds vcm at VSS in power-down, and the Vcm OTA's tail went from 30 to 60 uA, because the tops bring each frame's vcm error back at tracking and 30 uA removed only 60 % of it. See the design failures.
      - ``dac_settling`` (each trial clearing the bit above, strobed as in a conversion; project row of 0.1 LSB from the plan's 0.1 mV rms settling budget) in CI: 0.015, 0.011 and 0.021 LSB at tt, ss_cold and ff_hot, with the gates of the cleared and the set bit within 0.1 ns of each other at every step. ``sine`` in CI at ss_cold: 61.2 dB against the model's 60.9 dB for the same samples, the first flagged codes within 1 LSB of their twins in steady running after reset and equal to them after a release, and vcm moving 5.8 mV over the record. The other corners and the crossings are in the sine record (``make sine``). ``convert`` reads +-0.95 FS and mid-scale after 1.25 us of running against the model (rows steady_shift and steady_agreement): at every corner the codes equal the model's and the first codes after reset. ``wakeup`` takes its steady code after 1.5 us of running: 0.53 us at every corner with no flagged code more than 1 LSB off. Closed.
+
+Review of the accuracy work
+---------------------------
+
+After the DAC settling fix the converter was read again as netlists, benches and records, with a short
+S-curve and a 10-draw offset run at ff_hot and whole-ADC runs of inputs that the benches do not use.
+Figures below are from the schematic comparator with the extracted CDAC, from the runs named in each
+row; CI_RUN_NOTE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - 28
+     - The noise row passed on a ``.noise`` estimate (0.41 mV at the converter's input at ff_hot) that the project's own transient S-curve contradicted (0.61 mV at the comparator, about 0.74 mV at the input). The estimate weighted the pair over the whole window and referred each frozen kT/C through a gain read at one instant.
+     - serious
+     - The estimate (``benches/noise.py``) now reads how far the decision moves for a charge pulse in each device's channel at points through the strobe, and for each reset switch's frozen kT/C, and adds the contributions in power (``doc/noise.rst``). The S-curve uses the same channel-current and frozen-charge sources. The comparator's tail now copies a 2 uA bias, with a wider pair and more integration capacitance (``doc/comparator.rst``).
+     - ROW28
+   * - 29
+     - The untrimmed offset at ff_hot had a tail that ten draws cannot bound: 3.7 mV sigma over 100 draws, -9.2 to +7.8 mV, 11.8 mV at 3 sigma.
+     - serious
+     - The trim is sized in the next step of the design from a 100-draw run at ff_hot, recorded before and after the comparator's redesign.
+     - ROW29
+   * - 30
+     - CI had no CPU margin (199.1 CPU-minutes against 200), and the sine bench reran ``dac_settling`` for its model although its residue moves no code.
+     - serious
+     - The sine's model runs leave out ``dac_settling`` as ``dc16`` and ``convert`` do. ``dc16`` and ``convert`` run on a 200 ps step limit (same codes, 17 % less CPU) and the offset bisection on 50 ps (0.06 mV at most against 10 ps, a third of the CPU).
+     - ROW30
+   * - 31
+     - The first flagged codes after reset or a release sat at the first_code row's limit, because the first flagged frame at ss_cold sampled with vcm 17 mV above its steady value.
+     - serious
+     - After idle the logic tracks for one whole frame and then converts one warm-up frame without DRDY, so the first flagged frame samples with vcm near its steady value. DRDY first rises about 0.78 us after a release.
+     - ROW31
+   * - 32
+     - A whole-ADC transient at ss_cold stopped with "timestep too small" as the SR latch flipped, with the input alternating between +-0.95 FS from frame to frame, and a stopped run's later measures could keep their last values.
+     - moderate
+     - The stop was not reproduced in about 25 runs of the same input (``doc/failures.rst``). The comparator's unloaded outn, which rose to 1.17 V at every flip, and the decision's route to the logic now carry 5 fF each. Every whole-ADC deck quits with an error when its transient ends before its stop time, and the block runner refuses a log with ngspice's abort messages.
+     - ROW32

@@ -293,3 +293,31 @@ Stopped transients printing old figures
    refuses a log with ngspice's abort messages. Adding the ``.control`` block showed a second hazard: in
    batch mode a deck with both ``.control`` and ``.meas`` lines runs its ``.tran`` twice, so the decks end
    their scripts with ``quit 0``.
+
+Noise bench starting with a metastable SR latch
+   The response runs of the noise estimate started from an operating point that left the SR latch
+   balanced. It settled differently in every run, so +-0.1 mV inputs gave gains of inconsistent size and
+   sign. The runs now set the SR latch's outputs with ``.ic`` and use a tight relative tolerance.
+
+Gate noise sources pumping charge
+   With noise sources in series with the latch devices' gates, one pulse at the reset's opening carried
+   most of that group's response through the gate capacitance, and the S-curve sized its reset sources
+   with the switch fully on, which leaves too little kT/C on the node (0.78 against 0.95 mV). The
+   estimate and the S-curve now put each device's noise into its channel as a current, and freeze each
+   reset switch's kT/C as it opens.
+
+S-curve decisions remembering the last one
+   With about 1 ns of clock low, one decision's kick moved the next decision's trip point by 0.1 to
+   0.3 mV. With no sources on, decisions at +-0.1 mV alternated, which the fit read as 0.19 mV of noise.
+   The S-curve now refuses a clock low time under 2 ns, and with 2 ns every noiseless decision at
+   +-0.02 mV went the way of its input.
+
+First balancing step missing a late latch offset
+   The estimate first balanced a mismatch draw's offset from the input difference early in the strobe,
+   and one ff_hot draw of the model could not be balanced in four tries. The step now comes from the
+   decision point itself.
+
+Square-root source stopping the S-curve
+   The S-curve scales each channel source with the square root of its drain current, read by a B-source,
+   and at zero current that stopped ngspice with "timestep too small". The current now has a floor of a
+   thousandth of the reference current.
