@@ -20,7 +20,8 @@ ROOT = scurve.ROOT
 VCMIN = 0.43
 INPUT_STEP = 0.1e-3
 DECISION_LEVEL = 0.02
-POINTS = 14
+# Eight points through the strobe move each term by 3 % or less against fourteen, for half the CPU.
+POINTS = 8
 PULSE_WIDTH = 10e-12
 PULSE_EDGE = 2e-12
 PULSE_CHARGE = 2e-18

@@ -20,7 +20,8 @@ vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+0.2n} {vdd*release} {trel} {vdd*release} {trel+0.2n} 0)
 
 * warm-up frames after reset and after the release, and one frame a flagged conversion
-.tran 100p {tstop}
+* 200 ps as in dc16, which read the same codes as 100 ps; edges still get their own steps
+.tran 200p {tstop}
 
 .control
 save v(code) v(drdy) v(vdda) v(xadc.xcore.ts) v(xadc.xcore.vcm)
