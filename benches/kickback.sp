@@ -86,8 +86,10 @@ foreach state 1 2
     tran 5p $&tend
 
     * the transient must reach its stop time
+    * The stop time reached tran as text, rounded, so the check reads it back the same way.
+    let target = $&tend
     let reached = time[length(time) - 1]
-    if reached lt tend - 1p
+    if reached lt target - 1p
       echo "error: the transient stopped at $&reached s, short of its stop time of $&tend s"
       quit 1
     end

@@ -40,8 +40,10 @@ tran 100p $&tstop 0 250p
 
 * the transient must reach its stop time
 * A run that stops early prints no measures after the stop, or keeps their last values in a script.
+* The stop time reached tran as text, rounded, so the check reads it back the same way.
+let target = $&tstop
 let reached = time[length(time) - 1]
-if reached lt tstop - 1p
+if reached lt target - 1p
   echo "error: the transient stopped at $&reached s, short of its stop time of $&tstop s"
   quit 1
 end

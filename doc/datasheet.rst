@@ -131,14 +131,17 @@ slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). The view says what 
 rows come from the behavioural model in ``model/``, which takes its parameters from block runs at the
 same corner and mismatch draw. Transistor rows with an extracted CDAC simulate the drawn array as
 extracted by Magic (capacitance only) and the other blocks as hand-written schematics with estimated
-wire loads. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+wire loads. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+noise row is an estimate built from ``.noise`` densities and the comparator's response to each source
+through the strobe, and a transient S-curve with seeded sources checks it at ff_hot (``doc/noise.rst``).
 
 .. include:: characteristics.rst
 
 The DC error row counts the quantization of its two end points, so a perfect quantizer scores 0.47 to
-0.96 LSB on it. The comparator offset misses the design budget of 9 mV at ff_hot. This is a project
-budget that the code-level rows absorb, because a static offset shifts every code alike and the
-endpoint fit removes it. It is recorded with three attempts in ``doc/failures.rst``.
+0.96 LSB on it. The comparator offset is a project budget of 9 mV at 3 sigma, untrimmed. A static
+offset shifts every code alike and the endpoint fit removes it, so the code-level rows would absorb it.
+Since the comparator gained integration gain for its noise (``doc/comparator.rst``) it is met at every
+corner.
 
 Conversion on transistors
 -------------------------
@@ -152,12 +155,12 @@ reset. It shows the static transfer and the model's agreement with it, but not w
 first microsecond or with an input that moves, because every run stops after its first flagged code.
 
 ``convert`` converts seven DC points. The first four follow reset with the input moving by up to 1.9 V
-from frame to frame, and +-0.95 FS and mid-scale are read again after 1.25 us of running, where they
+from frame to frame, and +-0.95 FS and mid-scale are read again after 1.5 us of running, where they
 are held to the model's codes (steady_agreement) and to the first codes after reset (steady_shift).
 
 ``sine`` converts a coherent -0.5 dBFS sine at 1.875 MHz in two runs side by side. Each converts four
 flagged frames after reset and then 16 frames of the record, and the second run's tone starts half a
-turn later, so the two halves make one coherent record of 32 conversions after 1.25 us of running.
+turn later, so the two halves make one coherent record of 32 conversions after 1.5 us of running.
 The first run then powers down for 0.3 us and converts four more frames after the release. Every
 flagged code after reset or the release is compared with the code that the record holds for the same
 phase of the tone, and the model converts the same held input at the same instants for its SNDR. CI
@@ -232,18 +235,20 @@ Power-down and wake-up
 PD high forces the idle state at once, even with the clock stopped. The top-plate switches stay closed,
 every bottom plate goes to VSS, the bootstraps and the comparator clock stop, and the Vcm generator's
 divider and OTA are switched off while an NMOS holds vcm at VSS. RST_N low does the same. On release, two clock edges pass the
-synchronizer and a frame starts at the next edge. That first frame is a warm-up. It converts but raises
-no DRDY and leaves DOUT alone, because its code can be wrong while vcm recovers. The second frame raises
-DRDY about 0.53 us after the release (wake-up row above, transistors with the extracted CDAC).
+synchronizer and a frame starts at the next edge. That first frame only tracks, with the top-plate
+switches closed for the whole frame, so the Vcm OTA settles vcm with the tops connected. The second frame
+is a warm-up that converts but raises no DRDY and leaves DOUT alone, so that the first flagged frame
+samples with vcm within a few millivolts of its value in steady running. The third frame raises DRDY about
+0.78 us after the release (wake-up row above, transistors with the extracted CDAC).
 
 ::
 
    PD       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________________
    CLK      _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_
    sleep    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________
-   frame    ---- idle ------------- | warm-up frame, no DRDY | first flagged frame |
-   DRDY     __________________________________________________________________/‾\_
-                          release ^   ^ two edges                         ^ about 0.53 us
+   frame    ---- idle ------------- | tracking | warm-up, no DRDY | first flagged frame |
+   DRDY     ______________________________________________________________________/‾\_
+                          release ^   ^ two edges                             ^ about 0.78 us
 
 The wake-up characterisation below covers short and long power-downs and three release phases at
 every corner.
@@ -254,7 +259,8 @@ every corner.
 
 Wake-up does not depend on how long the macro slept, because vcm is held at VSS in power-down and
 every release is a start from discharge. It is set by the logic's latency (two synchronizer
-edges, the warm-up frame and one frame), so a release just before a rising edge is one clock faster.
+edges, the tracking frame, the warm-up frame and one frame), so a release just before a rising edge is
+one clock faster.
 
 Plots
 -----
