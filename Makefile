@@ -132,11 +132,13 @@ build/characterise/powerdown-%.log: $(COSIM) layout
 	@rm -rf build/characterise/powerdown-$* && mkdir -p build/characterise
 	-$(CHARACTERISE) powerdown --corner ff_hot --at temp=$(subst m,-,$*) --out build/characterise/powerdown-$* > $@ 2>&1
 
-# comparator noise from a 2100-decision S-curve beside the noise bench's estimate, about 45 minutes of
-# CPU a corner; it reads the drawn CDAC (make layout) and leaves its table in build/scurve-CORNER/spec
+# comparator noise from a 1200-decision S-curve beside the noise bench's estimate, about 25 minutes of
+# CPU at ff_hot; it reads the drawn CDAC (make layout) and leaves its table in build/scurve-CORNER/spec.
+# SCURVE_LEVELS, SCURVE_DECISIONS, SCURVE_PERIOD and SCURVE_HIGH in the environment override the record's.
 SCURVE_CORNER ?= ff_hot
+SCURVE_JOBS ?= 4
 scurve: | build/layout/cdac.gds
-	SCURVE_JOBS=2 signoff sim benches/scurve.toml noise scurve_record --corner $(SCURVE_CORNER) -j 1 \
+	SCURVE_JOBS=$(SCURVE_JOBS) signoff sim benches/scurve.toml noise scurve_record --corner $(SCURVE_CORNER) -j 1 \
 		--out build/scurve-$(SCURVE_CORNER) 2>&1 | tee build/scurve-$(SCURVE_CORNER).log
 
 # one model run at one corner, the logic testbench, and the logic through OpenROAD

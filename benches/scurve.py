@@ -15,15 +15,14 @@ from scipy.special import ndtr, ndtri
 import blocks
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS_MV = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
+LEVELS_MV = (-0.6, -0.2, 0.2, 0.6)
 DECISIONS = 300
-PERIOD = 5.2e-9
-HIGH = 3.2e-9
+PERIOD = 5e-9
+HIGH = 3e-9
 MIN_RESET = 2e-9
 START = 2e-9
 CURRENT_FLOOR = 1e-3
-WINDOW_CLOCK = 1e-9
-BOLTZMANN = 1.380649e-23
+HELD_EDGE = 10e-12
 SAMPLE_TIME = 10e-12
 NOISE_FREQUENCY = 100e6
 SENSE_OHMS = 1e3
@@ -97,10 +96,11 @@ def quiet_source(name):
     return "pulse(0 0 1n 1p 1p 1p 1)"
 
 
-def noisy_netlist(text, random=random_source):
+def noisy_netlist(text, random=random_source, held=None):
     """The comparator as comparator_noisy, with channel noise on every listed amplifying device, a
-    source in series with the drain of every listed switch, and its latch alone as
-    comparator_latch_noisy for sizing. A listed device that is missing is an error."""
+    source in series with the drain of every listed switch (held gives its waveform by name, else a
+    pulse of zero height), and its latch alone as comparator_latch_noisy for sizing. A listed device
+    that is missing is an error."""
     cells = subcircuits(text)
     for cell in ("comparator_input", "comparator"):
         if cell not in cells:
@@ -110,8 +110,12 @@ def noisy_netlist(text, random=random_source):
         lines = bodies[cell][1]
         for name in (name for pair in pairs for name in pair):
             index = device_line(lines, name)
-            lines[index:index + 1] = (with_channel_noise(lines[index], random) if lead == GATE
-                                      else with_series(lines[index], DRAIN, "vnoise"))
+            if lead == GATE:
+                lines[index:index + 1] = with_channel_noise(lines[index], random)
+                continue
+            lines[index:index + 1] = with_series(lines[index], DRAIN, "vnoise")
+            if held is not None:
+                lines[index + 1] = lines[index + 1].split(" dc 0 ")[0] + f" dc 0 {held(name)}"
 
     ports, lines = bodies["comparator"]
     lines = [re.sub(r"\scomparator_input(\s|$)", r" comparator_input_noisy\1", line) for line in lines]
@@ -276,11 +280,9 @@ xloadn bufn windown vdda 0 sg13g2_buf_1
 tran 2p 4n
 let half = vdd/2
 let threshold = vdd/3
-let tenth = vdd/10
 let latch_common = (v(xwindow.latp) + v(xwindow.latn))/2
 let drain_common = (v(xwindow.dp) + v(xwindow.dn))/2
 meas tran t_tail when v(xwindow.clkb)=$&half fall=1
-meas tran t_open when v(xwindow.clkb)=$&tenth fall=1
 meas tran t_latch when latch_common=$&threshold rise=1
 meas tran drain_end find drain_common at=$&t_latch
 let window_ps = (t_latch - t_tail)*1e12
@@ -322,28 +324,40 @@ def sized_sources(folder, header, netlist, text, jobs=1):
 
 # decisions
 
-def frozen_pulses(instance_nodes, charges, times, width=10e-12, edge=2e-12):
-    """A current source that puts each charge on the first node and takes it from the second, as a
-    pulse at each time: the kT/C that a pair of reset switches leaves as they open."""
-    plus, minus = instance_nodes
-    points = ["0 0"]
-    for charge, time in zip(charges, times):
-        height = charge / (width + edge)
-        points += [f"{time:.6g} 0", f"{time + edge:.6g} {height:.6g}", f"{time + edge + width:.6g} {height:.6g}",
-                   f"{time + 2 * edge + width:.6g} 0"]
-    return f"{minus} {plus} pwl({' '.join(points)})"
+def held_values(frozen, decisions, rng):
+    """A seeded value for each reset switch's drain source at each strobe. The two switches of a
+    pair draw their own values, so that the difference on their nodes has the frozen rms."""
+    if not decisions >= 1 or not all(math.isfinite(value) and value >= 0 for value in frozen.values()):
+        raise ValueError("bad frozen noise or decision count")
+    values = {}
+    for first, second in SOURCES["reset"][2]:
+        for name in (first, second):
+            values[name] = rng.normal(0.0, frozen[first] / math.sqrt(2), decisions)
+    return values
 
 
-def level_deck(header, netlist, level_mv, seed, sources, period, high, decisions=DECISIONS, frozen=None):
-    """One input level and its strobes, each decision printed from the latch nodes. sources gives
-    each amplifying device's sigma and reference current, and frozen each reset pair's current
-    source (from frozen_pulses, with strobes starting at 2 ns)."""
+def held_source(values, period, high, edge=HELD_EDGE):
+    """A PWL that holds each value from the middle of the reset before its strobe to the middle of
+    the next reset, so that the switch freezes it on its node as it opens. The first value holds from
+    the start."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)) or not 0 < high < period:
+        raise ValueError("bad held values or strobe")
+    points = [f"0 {values[0]:.6g}"]
+    for index in range(1, len(values)):
+        change = START + index * period - (period - high) / 2
+        points += [f"{change:.6g} {values[index - 1]:.6g}", f"{change + edge:.6g} {values[index]:.6g}"]
+    return f"pwl({' '.join(points)})"
+
+
+def level_deck(header, netlist, level_mv, seed, sources, period, high, decisions=DECISIONS, noisy="noisy.spice"):
+    """One input level and its strobes, each decision printed from the latch nodes, on the noisy
+    comparator in the file noisy. sources gives each amplifying device's sigma and reference current."""
     params = " ".join(f"sigma_{name}={sigma:.6g} iref_{name}={current:.6g}" for name, (sigma, current) in sources.items())
-    frozen_lines = "\n".join(f"ifrozen_{first} {line}" for first, line in (frozen or {}).items())
     return f"""* scurve level {level_mv} mV
 .include {header}
 .include {netlist}
-.include noisy.spice
+.include {noisy}
 .param {params}
 .param vcmin=0.43 vin={level_mv * 1e-3:.6g}
 .option seed={seed}
@@ -364,9 +378,6 @@ xdut vdda 0 inp inn clk outp outn cbias comparator_noisy
 icbias cbias 0 2u
 xloadp outbuf outp vddd 0 sg13g2_buf_1
 cw_outp outp 0 5f
-
-* kT/C left by the reset switches as they open
-{frozen_lines}
 
 .control
 setseed {seed}
@@ -556,27 +567,24 @@ def main():
     for name, (value, _) in sources.items():
         print(f"source_{name}_na = {1e9 * value:.4g}")
 
-    # the frozen kT/C of each reset pair as a charge at each strobe, after the switches open
-    kt = BOLTZMANN * (float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15)
-    release = lookup(window, "t_open") - WINDOW_CLOCK
-    held = reset_pairs(text)
+    # the reset's kT/C as a seeded value on each switch's drain, which it freezes as it opens
+    for first, _ in SOURCES["reset"][2]:
+        print(f"held_{first}_uv = {1e6 * frozen[first] / math.sqrt(2) if first in kept else 0.0:.4g}")
 
-    def frozen_sources(index):
-        rng = np.random.default_rng(seed * 100 + index)
-        times = START + release + period * np.arange(decisions)
-        return {first: frozen_pulses((f"xdut.{plus}", f"xdut.{minus}"), rng.normal(0.0, kt / frozen[first], decisions)
-                                     if first in kept else np.zeros(decisions), times)
-                for first, (plus, minus) in held.items()}
-
-    for first in held:
-        print(f"frozen_{first}_ac = {1e18 * kt / frozen[first]:.4g}")
+    def noisy_level(index):
+        values = held_values(frozen, decisions, np.random.default_rng(seed * 100 + index))
+        name = f"noisy_level{index}.spice"
+        (folder / name).write_text(noisy_netlist(
+            text, held=lambda device: held_source(values[device] if device in kept else np.zeros(decisions),
+                                                  period, high)))
+        return name
 
     # decisions at each level, with a seed of its own
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         logs = list(pool.map(
             lambda item: run(folder, f"level{item[0]}", level_deck(
                 header, netlist, item[1], seed * 100 + item[0], sources, period, high, decisions,
-                frozen_sources(item[0]))),
+                noisy_level(item[0]))),
             enumerate(levels)))
     ones = [int(read_decisions(log, decisions, vdd).sum()) for log in logs]
     for level, count in zip(levels, ones):

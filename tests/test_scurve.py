@@ -280,25 +280,61 @@ def test_current_scale_follows_the_root_of_the_current():
     assert scurve.current_scale(0.0, 2e-4) == pytest.approx(math.sqrt(scurve.CURRENT_FLOOR))
 
 
-def test_frozen_pulses_put_each_charge_on_the_first_node():
-    line = scurve.frozen_pulses(("xdut.dp", "xdut.dn"), [2e-17, -1e-17], [1e-9, 3e-9])
-    minus, plus, wave = line.split(" ", 2)
-    # a current source drives from its first node through itself into its second
-    assert (minus, plus) == ("xdut.dn", "xdut.dp")
+def held_at(wave, time):
     values = [float(value) for value in wave.removeprefix("pwl(").removesuffix(")").split()]
-    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
     assert np.all(np.diff(times) > 0)
-    first = times < 2e-9
-    assert np.trapezoid(currents[first], times[first]) == pytest.approx(2e-17, rel=1e-6)
-    assert np.trapezoid(currents[~first], times[~first]) == pytest.approx(-1e-17, rel=1e-6)
-    assert times[1] == pytest.approx(1e-9)
+    return float(np.interp(time, times, levels))
 
 
-def test_level_deck_carries_the_sources_and_the_frozen_charges():
-    deck = scurve.level_deck("h", "n", 0.5, 7, {"xinp": (1e-9, 2e-4)}, 2.5e-9, 1.6e-9, 3,
-                             {"xrdp": "xdut.dn xdut.dp pwl(0 0 1n 0)"})
+def test_held_values_give_each_pair_its_frozen_difference():
+    values = scurve.held_values({"xrdp": 4e-4, "xrlp": 9e-4}, 20000, np.random.default_rng(3))
+    assert set(values) == set(scurve.GROUPS["reset"])
+    assert np.std(values["xrdp"] - values["xrdn"]) == pytest.approx(4e-4, rel=0.03)
+    assert np.std(values["xrlp"] - values["xrln"]) == pytest.approx(9e-4, rel=0.03)
+    assert np.std(values["xrln"]) == pytest.approx(9e-4 / math.sqrt(2), rel=0.03)
+    assert abs(np.corrcoef(values["xrlp"], values["xrln"])[0, 1]) < 0.03
+
+
+def test_held_source_holds_each_value_through_its_strobe():
+    period, high = 5e-9, 3e-9
+    wave = scurve.held_source([1e-4, -2e-4, 3e-4], period, high)
+    for index, value in enumerate([1e-4, -2e-4, 3e-4]):
+        rise = scurve.START + index * period
+        # from before the clock rises, while the switch holds the node, to the clock's fall
+        for time in (rise - 0.5e-9, rise + high / 2, rise + high + 0.2e-9):
+            assert held_at(wave, time) == pytest.approx(value)
+    # each change sits in the middle of a reset
+    assert held_at(wave, scurve.START + period - 1e-9 - 1e-12) == pytest.approx(1e-4)
+    assert held_at(wave, scurve.START + period - 1e-9 + scurve.HELD_EDGE + 1e-12) == pytest.approx(-2e-4)
+
+
+@pytest.mark.parametrize("values, high", [([], 3e-9), ([1e-4, float("nan")], 3e-9), ([1e-4], 6e-9)])
+def test_bad_held_inputs_fail(values, high):
+    with pytest.raises(ValueError):
+        scurve.held_source(values, 5e-9, high)
+
+
+def test_bad_frozen_noise_fails():
+    with pytest.raises(ValueError):
+        scurve.held_values({"xrdp": -1e-4, "xrlp": 9e-4}, 10, np.random.default_rng(1))
+    with pytest.raises(KeyError):
+        scurve.held_values({"xrdp": 1e-4}, 10, np.random.default_rng(1))
+
+
+def test_held_waveforms_drive_the_reset_sources_alone():
+    text = scurve.noisy_netlist(COMPARATOR, held=lambda name: f"pwl(0 0 1n {name[-1]})")
+    lines = {line.split()[0]: line for line in text.split("\n") if line.strip()}
+    assert lines["vnoise_xrdp"] == "vnoise_xrdp dp_xrdp dp dc 0 pwl(0 0 1n p)"
+    assert lines["vnoise_xrln"] == "vnoise_xrln latn_xrln latn dc 0 pwl(0 0 1n n)"
+    assert "trrandom" in lines["vrandom_xinp"]
+    assert "pulse" in scurve.noisy_netlist(COMPARATOR).split("vnoise_xrdp")[1].split("\n")[0]
+
+
+def test_level_deck_carries_the_sources_and_its_noisy_comparator():
+    deck = scurve.level_deck("h", "n", 0.5, 7, {"xinp": (1e-9, 2e-4)}, 2.5e-9, 1.6e-9, 3, "noisy_level2.spice")
     assert ".param sigma_xinp=1e-09 iref_xinp=0.0002" in deck
-    assert "ifrozen_xrdp xdut.dn xdut.dp pwl(0 0 1n 0)" in deck
+    assert ".include noisy_level2.spice" in deck
     assert "tran 5e-12 9.5e-09" in deck
 
 
