@@ -6,10 +6,9 @@ comparator's own noise, referred to the converter's input through the 0.83 atten
 nodes. ngspice has no periodic noise analysis and its devices are silent in a transient, so we give the
 comparator seeded noise sources of our own and find its noise from them in two ways. The noise bench
 (``benches/noise.py``) follows the comparator's response to a charge through each noisy channel over
-the strobe, which takes 22 to 36 s of CPU a corner. The S-curve (``benches/scurve.py``) lets the same
-sources run as random sequences and fits the comparator's decisions, which takes about 0.7 s of CPU a
-decision. The row holds the first at every corner, and a short S-curve holds the same limit at ff_hot
-in CI.
+the strobe. The S-curve (``benches/scurve.py``) lets the same sources run as random sequences and fits
+the comparator's decisions, which takes about 1 s of CPU a decision with a 5 ns strobe. The row holds
+the first at every corner, and a short S-curve holds the same limit at ff_hot in CI.
 
 Noise sources
 -------------
@@ -50,10 +49,11 @@ as the reset opened carried most of that group's response, which a channel curre
 
 A reset switch's noise is the kT/C of the node that it holds, frozen as it opens ("kT/C: the default
 answer to 'why is the sampling cap so large'", in Vietnamese, section 1). ``.noise`` reads it over
-the whole band on both nodes of each pair with the strobe low (0.49 mV rms of difference on the
-drains and 0.95 mV on the latch nodes at ff_hot). The earlier model put a voltage in series with
-each switch's drain at the density of the switch fully on, which leaves less on the node because the
-switch's bandwidth falls as it opens: a probe found 0.44 and 0.78 mV as the reset opened.
+the whole band on both nodes of each pair with the strobe low (0.43 mV rms of difference on the
+drains and 0.71 mV on the latch nodes at ff_hot). Both methods put it on the node as a value of a
+source in series with the switch's drain, held while the switch is on, so that the switch itself
+freezes it as it opens. A white voltage at the density of the switch fully on would leave too little
+on the node, because the switch's bandwidth falls as it opens.
 
 Flicker noise is left out (about 5 % of the pair's noise), and so are the tail (its noise is common
 mode), the clock inverter, the kick replica, the output inverters and the SR latch, whose noise reaches
@@ -82,9 +82,9 @@ terms add in power ("3.2 Noise: magnitudes of thermal and flicker noise", in Chi
 2. The input that balances the comparator. Runs at that input and 0.1 mV either side set the decision
    time, where the two outer runs part by 20 mV each, and the gain G there. A mismatch draw's offset
    would drive the base into the rails, so the input is moved onto it first, by a straight line
-   through the runs while they are still 2 mV apart. Any decision time from 5 to 100 mV apart gives
-   the same total within 1 % at ff_hot.
-3. For each mirrored pair of amplifying devices, 14 runs with 2 aC (10 ps wide) driven through the
+   through the runs while they are still 2 mV apart. On the earlier comparator, any decision time from
+   5 to 100 mV apart gave the same total within 1 % at ff_hot.
+3. For each mirrored pair of amplifying devices, 8 runs with 2 aC (10 ps wide) driven through the
    topp side's channel and the same taken back through the topn side's, from 0.2 windows before the
    tail turns on to the decision. Each run's change at the decision is h at that time, drawn straight
    between the runs. The two devices' own responses are h/2 and -h/2 up to their mismatch, and each
@@ -103,7 +103,7 @@ estimate in each of its runs, through ``benches/blocks.py``.
 The bench prints each pair's term, the groups added in power, the comparator's total, the array's
 kT/C from ``benches/noise.sp`` and the total at the converter's input. For the pair it also prints its
 effective window ((integral of w)\ :sup:`2` over the integral of w\ :sup:`2`, w being its gm times h)
-and gain_check, the integral of w over the measured gain. gain_check reads 1.19 at ff_hot, so the
+and gain_check, the integral of w over the measured gain. gain_check reads 1.13 at ff_hot, so the
 input's own gain is a little below what the pair's gm alone would pass, and the noise is referred
 through the measured gain, which gives the larger figure.
 
@@ -114,19 +114,30 @@ The comparator decides a number of times at each of a few inputs, each input wit
 and a probit fit by maximum likelihood gives the sigma. Each amplifying device's channel carries a
 seeded random sequence held for 10 ps, scaled by the root of its own current over the reference
 (``current_scale``, with a floor of 1e-3 of the reference, because the root's slope at zero current
-stops ngspice). Each reset pair's frozen kT/C is a charge of sigma kT over the frozen rms, put on
-its nodes in a 10 ps pulse as clkb falls through VDDA/10 in every strobe, with seeded heights.
-A sequence held for 10 ps with sigma s has a density of 2 s\ :sup:`2` x 10 ps at low frequency,
-which sizes each source.
+stops ngspice). Each reset switch's drain source holds a seeded value from the middle of one reset
+to the middle of the next, with sigma the pair's frozen rms over the root of 2, so that the two
+switches' independent values leave the frozen rms on the difference. The switch carries its value
+onto the node while it is on and freezes it as it opens, as in the estimate's step. A sequence held
+for 10 ps with sigma s has a density of 2 s\ :sup:`2` x 10 ps at low frequency, which sizes each
+channel source.
 
 The fit's statistical error comes from its Fisher information and is printed with the sigma
-(``scurve_sigma_error_pct``). The full record (``make scurve SCURVE_CORNER=ff_hot``, bench
-``scurve_record`` in ``benches/scurve.toml``) is 300 decisions at each of seven inputs from -0.75 to
-+0.75 mV with a 5.2 ns strobe, with an error of about 4 %. The CI bench ``scurve`` takes 75 decisions
-at each of -0.6, -0.2, 0.2 and 0.6 mV with a 3.6 ns strobe, about 4 minutes of CPU. Its error is 9 %
-at a comparator sigma of 0.37 mV (the redesign's aim of 0.45 mV at the converter's input), 10 % at
-0.45 mV and 13 % at 0.73 mV, a little more if the comparator's own offset moves the curve off the
-inputs. With 150 decisions at each input it is 6.6 % at 0.37 mV, for twice the CPU.
+(``scurve_sigma_error_pct``). The record (``make scurve``, bench ``scurve_record`` in
+``benches/scurve.toml``) takes 300 decisions at each of -0.6, -0.2, 0.2 and 0.6 mV with the clock
+high for 3 ns in a 5 ns period, which gives an error of about 5 % in about 25 minutes of CPU. At
+ss_cold the noise is smaller and the reset slower, so that corner takes its inputs closer in and keeps
+the clock low for 5 ns (see design failures, "S-curve decisions alternating at ss_cold"):
+
+.. code-block:: sh
+
+   make scurve SCURVE_CORNER=ss_cold SCURVE_LEVELS=-0.4,-0.13,0.13,0.4 SCURVE_DECISIONS=200 \
+       SCURVE_PERIOD=9e-9 SCURVE_HIGH=4e-9
+
+The CI bench ``scurve`` takes 75 decisions at each of the record's inputs and strobe at ff_hot, about
+5 minutes of CPU, with an error of about 10 %.
+
+``SCURVE_SOURCES`` keeps only the listed groups (pair, latch, reset) on, which compares the two
+methods term by term.
 
 The clock must stay low for 2 ns between decisions. Each decision kicks the inputs, which recover
 through the 50 ohm sources into top nodes of the array's size (about 0.19 ns). With about 1 ns low,
@@ -139,11 +150,12 @@ tenth of the supply where it is read stops the bench.
 Results
 -------
 
-Estimate from ``signoff sim`` of the noise bench's command (``python3 benches/noise.py``) at each
-corner on commit 58e5f93 (schematic comparator, extracted CDAC). S-curve from ``signoff sim`` of ``benches/scurve.py`` with 150 decisions at each of four inputs
-(-0.3, -0.1, 0.1 and 0.3 mV at ss_cold, -0.6, -0.25, 0.25 and 0.6 mV at tt, -1.0, -0.4, 0.4 and
-1.0 mV at ff_hot), with strobes of 5, 4 and 3.6 ns and the clock low for 1.8, 2 and 2 ns (schematic,
-commit c5b59de with the strobe set through SCURVE_PERIOD and SCURVE_HIGH).
+Every figure below is from the schematic comparator, with the drawn CDAC as extracted for the array's
+kT/C, on commit 9324a47. The estimate is ``signoff sim signoff/adc.toml noise --corner C`` (eight
+points through the strobe). The S-curve is ``signoff sim benches/scurve.toml scurve_record --corner C``
+with ``SCURVE_LEVELS=-0.6,-0.2,0.2,0.6 SCURVE_DECISIONS=300 SCURVE_PERIOD=5e-9 SCURVE_HIGH=3e-9`` at tt
+and ff_hot, and ``SCURVE_LEVELS=-0.4,-0.13,0.13,0.4 SCURVE_DECISIONS=200 SCURVE_PERIOD=9e-9
+SCURVE_HIGH=4e-9`` at ss_cold, which is the S-curve half of ``make scurve``.
 
 .. list-table::
    :header-rows: 1
@@ -153,68 +165,103 @@ commit c5b59de with the strobe set through SCURVE_PERIOD and SCURVE_HIGH).
      - ss_cold
      - ff_hot
    * - window, ps
-     - 656
-     - 1372
-     - 438
+     - 974
+     - 1459
+     - 1190
    * - decision, ps after the tail turns on
-     - 955
-     - 1785
-     - 671
+     - 1256
+     - 1918
+     - 1021
    * - pair's effective window, ps
-     - 494
-     - 1114
-     - 292
+     - 750
+     - 1226
+     - 576
    * - pair, mV rms
-     - 0.223
-     - 0.150
-     - 0.299
+     - 0.152
+     - 0.105
+     - 0.196
    * - latch (PMOS, NMOS), mV rms
-     - 0.259 (0.232, 0.116)
-     - 0.107 (0.094, 0.052)
-     - 0.501 (0.443, 0.234)
+     - 0.163 (0.140, 0.083)
+     - 0.085 (0.072, 0.045)
+     - 0.225 (0.188, 0.124)
    * - reset (drains, latch nodes), mV rms
-     - 0.243 (0.067, 0.234)
-     - 0.102 (0.034, 0.096)
-     - 0.484 (0.116, 0.470)
+     - 0.153 (0.042, 0.147)
+     - 0.075 (0.024, 0.071)
+     - 0.259 (0.073, 0.248)
    * - comparator, estimate, mV rms
-     - 0.420
-     - 0.211
-     - 0.758
+     - 0.270
+     - 0.154
+     - 0.395
    * - comparator, S-curve, mV rms (statistical error)
-     - 0.360 (6.2 %)
-     - 0.204 (6.7 %)
-     - 0.676 (6.5 %)
+     - 0.256 (4.9 %)
+     - 0.143 (6.6 %)
+     - 0.337 (4.6 %)
    * - estimate over S-curve
+     - 1.06
+     - 1.08
      - 1.17
-     - 1.03
-     - 1.12
    * - sampled kT/C, mV rms
      - 0.050
      - 0.042
-     - 0.057
-   * - input_noise (estimate), mV rms
-     - 0.51
-     - 0.26
-     - 0.91
+     - 0.058
+   * - input_noise, estimate, mV rms
+     - 0.33
+     - 0.19
+     - 0.48
+   * - input_noise, S-curve, mV rms
+     - 0.31
+     - 0.18
+     - 0.41
 
-The estimate sits above the S-curve at every corner, by 3 % at ss_cold (within the S-curve's
-statistical error), 12 % at ff_hot and 17 % at tt, where it misses the 15 % that the review asked for.
-The cause at tt is open. With only the reset's frozen kT/C on, the S-curve at tt gave 0.207 mV (6.4 %)
-against the estimate's 0.243 mV, the same 17 %. The two methods freeze that kT/C differently: the
-estimate holds each node at its noise voltage through the switch until the switch opens, and the
-S-curve puts the same variance on as a charge once clkb has fallen through VDDA/10, when the
-integration has begun.
+The estimate sits above the S-curve at every corner, by 6 % at tt, 8 % at ss_cold and 17 % at
+ff_hot. At tt and ss_cold the two methods agree within 15 %. At ff_hot the gap is just outside
+that, though the S-curve's own error (4.6 %) covers the difference.
 
-The earlier estimate read 0.25, 0.16 and 0.34 mV at the comparator, and the earlier S-curve 0.61 mV at
-ff_hot. The estimate weighted the pair over the whole window, although the pair's effective window is
-about two thirds of it (292 of 438 ps at ff_hot), and it referred each frozen kT/C through a gain read
-at one instant. Its transients also started with the SR latch undefined, which moved its gains. Both
-put the amplifying devices' noise in series with their gates, and the S-curve gave its reset
-switches the noise of a switch fully on.
+We took the methods apart at ff_hot with ``SCURVE_SOURCES``, one group at a time, 200 decisions at each
+of -0.4, -0.13, 0.13 and 0.4 mV with the 5 ns strobe (the pair and the charge row on commit
+8d933d6, before the change of method):
 
-At the converter's input the comparator gives 0.91 mV at ff_hot on the estimate and 0.82 mV on the
-S-curve, over the specification's 0.5 mV, and 0.51 mV at tt on the estimate (0.44 mV on the S-curve). The latch and the reset of its nodes carry most of it at
-ff_hot, where the drains reach the latch's threshold soonest and the pair has given the signal the
-least gain. It is the same shortfall of gain before the latch that leaves the comparator_offset row
-unmet there (design failures, "Comparator offset at ff_hot"), and the remedy is the same: more gain
-from the pair before the latch takes over.
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - estimate, mV rms
+     - S-curve, mV rms (statistical error)
+   * - pair
+     - 0.196
+     - 0.198 (5.8 %)
+   * - latch
+     - 0.225
+     - 0.216 (5.7 %)
+   * - reset, a charge as clkb falls through VDDA/10 (earlier S-curve)
+     - 0.259
+     - 0.202 (5.8 %)
+   * - reset, a value held through the reset
+     - 0.259
+     - 0.255 (5.7 %)
+
+The channel sources agree, and the earlier S-curve's reset fell short. Fixed values at ff_hot showed
+why. A charge on the latch nodes after the switches have opened moves the decision as much per volt
+as a value that the switches freeze (70 against 71 per volt of difference), but the difference that
+it leaves is 2q/C with the node's own capacitance at that time (about 24 fF a node). A charge of kT
+over the frozen rms gives the frozen rms only on the capacitance that the ``.noise`` figure implies
+(about 20 fF), so it left 17 % too little. On the drains the charge lands after the integration has
+begun, and it moves the decision 18 % less per volt than a value held through the opening (28 against
+34). A switch does hold its noise voltage on the node until it opens, so the S-curve now does the same.
+
+Each group now agrees within 4 %, and the three groups of the S-curve add in power to 0.388 mV, but
+the whole S-curve at ff_hot reads 0.337 mV, about 2.6 of its errors below that sum. Whether the groups
+fail to add in the transient or the record drew low is open, and a second record at ff_hot with
+another seed would tell.
+
+Note that both methods take the frozen rms from ``.noise``, which sits above kT over the node's own
+capacitance at ff_hot: 0.30 mV on one drain against 0.25 mV for the 76 fF that it shows at 100 GHz,
+and 0.64 mV on a latch node against 0.58 mV for 14.5 fF. The devices that add the excess have not
+been found, so the reset terms may read up to 20 % high.
+
+At the converter's input the estimate gives 0.33, 0.19 and 0.48 mV at tt, ss_cold and ff_hot, within
+the specification's 0.5 mV, and the S-curve 0.31, 0.18 and 0.41 mV.
+
+On the earlier comparator, whose tail was a switch at full drive, the estimate read 0.42, 0.21 and
+0.76 mV at the comparator at tt, ss_cold and ff_hot, and S-curves with the charge model 0.36, 0.20 and
+0.68 mV.
