@@ -2,12 +2,12 @@
 
 bafsplitsar is a 10-bit, 4 MS/s differential SAR ADC hard macro for a microcontroller's analog subsystem, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 85 C). It converts a 2 V peak-to-peak differential input around 0.5 V against a 1.0 V reference, in 16 cycles of a 64 MHz clock, and has a power-down pin with a defined wake-up.
 
-A split-capacitor CDAC samples the input on the bottom plates of its MSB sub-array through gate-bootstrapped NMOS switches, while NMOS switches hold its top plates at 0.3 V. After sampling, a five-unit lift group raises both top nodes by 0.13 V, so that every top plate stays above ground and the PMOS-input StrongARM comparator decides small inputs near 0.43 V. Every switch therefore works at 1.08 V, slow and cold, where Vthn + |Vthp| exceeds the supply. The SAR logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, and hardened through the stock OpenROAD flow on sg13g2_stdcell. A Python model, fed by block simulations at each corner and mismatch draw, gives SNDR and linearity. The first frame after reset or a power-down release is a warm-up that converts but raises no DRDY, so every code that DRDY flags is a settled one.
+A split-capacitor CDAC samples the input on the bottom plates of its MSB sub-array through gate-bootstrapped NMOS switches, while NMOS switches hold its top plates at 0.3 V. After sampling, a five-unit lift group raises both top nodes by 0.13 V, so that every top plate stays above ground and the PMOS-input StrongARM comparator decides small inputs near 0.43 V. Every switch therefore works at 1.08 V, slow and cold, where Vthn + |Vthp| exceeds the supply. The SAR logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, and hardened through the stock OpenROAD flow on sg13g2_stdcell. A Python model, fed by block simulations at each corner and mismatch draw, gives SNDR and linearity. The comparator's tail copies a 2 uA bias that the Vcm generator takes from IBIAS, so the pair integrates on a set current and gives the latch enough gain for the specification's noise at every corner. After reset or a power-down release the converter tracks for one frame and converts one warm-up frame without DRDY, so every code that DRDY flags is a settled one.
 
 ```
  VINP -200R- bootstrap (P) ==> MSB plates -+                      +-- topp --+
                                            | cdac: P and N arrays,|          comparator -- cmp --+
- VINN -200R- bootstrap (N) ==> MSB plates -+ drivers, lift, bridge+-- topn --+                   |
+ VINN -200R- bootstrap (N) ==> MSB plates -+ drivers, lift, bridge+-- topn --+     ^ 2 uA tail bias|
                                              top switches <-- vcm <-- vcm_gen <-- IBIAS, VREF    |
  VREF -10R-+-- vref_decap              ^ split gates (standard-cell decode on VDDD)             |
            +-- bit drivers             |                                                         v
