@@ -176,7 +176,19 @@ def balance(vin, base, plus, minus, after):
     when the base is balanced at the decision, or else the input that a straight line says will
     balance it: through the early responses while the base is out of the outer runs' reach at the
     decision and still apart from them early on, and else through the decision."""
-    decision = observation_time(plus, minus, after=after)
+    try:
+        decision = observation_time(plus, minus, after=after)
+    except ValueError:
+        # A draw's offset can send all three runs to the same rail, so that they never part by the
+        # decision level. Their linear part still tells how far the input is from balance.
+        for level in (DECISION_LEVEL / 10, DECISION_LEVEL / 100):
+            try:
+                early = observation_time(plus, minus, level=level, after=after)
+            except ValueError:
+                continue
+            slope = (value_at(plus, early) - value_at(minus, early)) / (2 * INPUT_STEP)
+            return vin - value_at(base, early) / slope, None, None
+        raise
     gain = (value_at(plus, decision) - value_at(minus, decision)) / (2 * INPUT_STEP)
     offset = value_at(base, decision)
     if abs(offset) <= DECISION_LEVEL:

@@ -357,18 +357,19 @@ Not run, or not covered:
   capacitance only, so its plate wiring's resistance is in no bench.
 - DNL, INL and missing codes come from the model. On transistors the converter is run at DC points and
   on a 32-point sine, not on a ramp.
-- Noise is an estimate from ``.noise``, and transient runs are noiseless, so the transistor codes carry
-  no noise. The transient S-curve at ff_hot gives the comparator 0.61 mV rms against the estimate's
-  0.34 mV, which puts the input-referred noise near 0.74 mV, over the specification's 0.5 mV. The row
-  holds the estimate, which the specification names, and the S-curve's figure stays open in
-  ``signoff/pending``. With the S-curve's 0.61 mV in place of the estimate, one ff_hot draw of the model
-  gives 57.3 dB in place of 59.9 dB, still above the specification's 56 dB.
+- Transient runs are noiseless, so the transistor codes carry no noise. The noise row is an estimate
+  (``doc/noise.rst``) and the model takes it. At the comparator it reads 0.270, 0.154 and 0.395 mV at
+  tt, ss_cold and ff_hot, above the transient S-curve's 0.256, 0.143 and 0.337 mV (``make scurve``,
+  1200 decisions at tt and ff_hot, 800 at ss_cold, schematic), so the model sees the larger figure. At
+  ff_hot the two differ by 17 %, a little more than the 15 % that the project allows them, and that is
+  open in ``signoff/pending``.
 - The model leaves out the top-switch leakage during the first trial (``first_trial`` bench) and the
   strobe kick (0.11 mV on the tops at worst, 0.07 LSB at full scale). It takes the DAC residue at the
   strobe (0.02 LSB or less) and the sampling network's measured delay only where it meets the
   transistors' sine. It takes vcm at its steady value, so it does not follow the first frames after a
   reset or a release.
-- The comparator offset budget is not met at ff_hot, and in ``make dc16-mismatch`` two of three draws
-  had one input whose operating point failed (``doc/mismatch.rst``).
+- The comparator has no offset trim yet. Its untrimmed offset meets the design budget at every corner.
+  In ``make dc16-mismatch``, on an earlier design, two of three draws had one input whose operating
+  point failed (``doc/mismatch.rst``).
 - The logic's power is a vectorless estimate with OpenSTA's default activity.
 - No ESD, pad ring, IR drop or electromigration analysis was made.

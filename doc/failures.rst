@@ -321,3 +321,18 @@ Square-root source stopping the S-curve
    The S-curve scales each channel source with the square root of its drain current, read by a B-source,
    and at zero current that stopped ngspice with "timestep too small". The current now has a floor of a
    thousandth of the reference current.
+
+S-curve's reset charge short of the frozen kT/C
+   The S-curve first put each reset pair's kT/C on its nodes as a charge once clkb had fallen through
+   VDDA/10. At ff_hot its reset group read 0.20 mV against the estimate's 0.26 mV, while the pair and
+   latch groups agreed within 4 %. On the latch nodes the charge raised the difference by 2q/C with
+   their real capacitance (about 24 fF), not the 20 fF that the ``.noise`` rms implies, and on the drains
+   it landed after integration had begun, where it moves the decision 18 % less per volt. The S-curve now
+   holds a seeded value on each switch's drain source through the reset, which the switch freezes as it
+   opens (0.255 mV against the estimate's 0.259 mV).
+
+Stop-time check failing on a rounded stop time
+   The characterisation's wake-up deck passes its stop time to ``tran`` as text, which ngspice rounds to
+   six digits, so the transient ended up to 50 ps short of the exact value and the new stop-time check
+   failed every run. The decks that pass their stop time as text (``wakeup_sweep`` and ``kickback``) now
+   compare the last time point with the same text read back.

@@ -9,11 +9,10 @@ schematic of the other blocks with the extracted CDAC.
 Comparator offset
 -----------------
 
-``benches/offset.sp`` bisects the input that flips the decision, twelve steps over +-30 mV, within one
-run per sample, with the comparator loaded as it is at the top level. The row comparator_offset in
-``signoff/adc.toml`` takes 10 samples at each corner and holds the mean +-3 sigma within the plan's
-budget of 9 mV. The figures below are from the samples that CI draws
-(``signoff sim signoff/adc.toml offset --corner tt,ss_cold,ff_hot --samples 10``).
+``benches/offset.sp`` bisects the input that flips the decision, twelve steps over +-30 mV on a 50 ps
+step limit, within one run per sample, with the comparator loaded as it is at the top level. The row
+comparator_offset in ``signoff/adc.toml`` takes 10 samples at each corner and holds the mean +-3 sigma
+within the plan's budget of 9 mV. The figures below are from the samples that CI draws, in OFFSET_RUN.
 
 .. list-table::
    :header-rows: 1
@@ -21,20 +20,32 @@ budget of 9 mV. The figures below are from the samples that CI draws
    * - Corner
      - Sigma, mV
      - Mean +-3 sigma, worst, mV
-   * - tt
-     - 1.4
-     - -4.5
-   * - ss_cold
-     - 1.0
-     - 3.3
-   * - ff_hot
-     - 2.9
-     - -10.0
+OFFSET_TABLE
 
-The ff_hot figure misses the budget. The design failures record the three attempts and what each
-device group contributes, and the row is open in ``signoff/pending``. Loading outn with the same buffer
-and wire as outp moved the offset by 0.006 mV on average at tt and not at all at ff_hot, so the unequal
-loading of the outputs costs nothing.
+Ten draws cannot bound the tail that a trim must reach, so ``make offset-draws`` runs 100 draws at
+ff_hot (``signoff sim signoff/adc.toml offset --corner ff_hot --samples 100 --seed 7 -j 2``), once on
+the comparator before its noise redesign (the same command in a checkout of that design, with the
+10 ps step the bench had then) and once on the present one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Sigma, mV
+     - Smallest and largest draw, mV
+     - Mean +-3 sigma, mV
+   * - switch tail, 24 um pair, 37 fF integration capacitors
+     - 3.7
+     - -9.19, +7.81
+     - -10.4, +11.8
+   * - copied tail, 48 um pair, 54 fF integration capacitors
+     - 1.83
+     - -5.13, +3.68
+     - -5.63, +5.34
+
+The gain that the pair now builds before the latch takes over divides the latch's own mismatch, which
+dominated at ff_hot, so the offset halved. A trim sized to four sigma of the present design covers
++-7.3 mV at the comparator's input, and one that covers the largest draw with margin about +-8 mV.
 
 CDAC weights
 ------------

@@ -231,3 +231,25 @@ def test_pulse_is_centred_on_its_time_with_the_asked_area():
     assert high == pytest.approx(2e-3)
     assert delay == pytest.approx(1e-9)
     assert high * (width + (rise + fall) / 2) == pytest.approx(2e-3 * (noise.PULSE_WIDTH + noise.PULSE_EDGE))
+
+
+def railed(offset, vin, rail=0.6):
+    """A regenerating comparator whose difference clips at the rails, as a draw far off balance does."""
+    times, values = regenerating(offset, vin)
+    return times, np.clip(values, -rail, rail)
+
+
+@pytest.mark.parametrize("offset", [8e-3, -6e-3])
+def test_balance_steps_from_the_linear_part_when_every_run_rails_the_same_way(offset):
+    base, plus, minus = (railed(offset, vin) for vin in (0.0, 1e-4, -1e-4))
+    with pytest.raises(ValueError):
+        noise.observation_time(plus, minus)
+    balanced, decision, gain = noise.balance(0.0, base, plus, minus, after=0.0)
+    assert decision is None and gain is None
+    assert balanced == pytest.approx(offset, rel=1e-2)
+
+
+def test_balance_fails_when_the_runs_never_part():
+    base = plus = minus = railed(0.0, 0.0, rail=0.0)
+    with pytest.raises(ValueError):
+        noise.balance(0.0, base, plus, minus, after=0.0)
