@@ -60,9 +60,9 @@ POWER = [
     ("VDDA and VREF at 4 MS/s", "power", "run.log", "power_uw", "uW", "power bench, tt, transistors"),
     ("of which VREF (bit drivers, lift, Vcm divider)", "power", "run.log", "vref_uw", "uW",
      "power bench, tt, transistors"),
-    ("VDDD buffers at the analog boundary", "power", "run.log", "logic_io_uw", "uW", "power bench, tt, transistors"),
     ("of which the comparator (ten strobes and its 2 uA bias)", "comparator", "run.log", "comparator_uw", "uW",
      "comparator bench, tt, schematic"),
+    ("VDDD buffers at the analog boundary", "power", "run.log", "logic_io_uw", "uW", "power bench, tt, transistors"),
     ("SAR logic at 64 MHz", "logic_flow", "command.log", "logic_power_uw", "uW",
      "OpenSTA on the routed logic, typical Liberty, default activity"),
 ]

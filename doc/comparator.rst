@@ -25,7 +25,8 @@ the argument for running the pair at a high gm/I in "A 1.2-V Dynamic Bias Latch-
 
 With the tail as a plain switch, its current followed the process and the supply. At ff_hot (1.32 V,
 low thresholds) the pair ran with a large overdrive, the drains reached the latch's threshold 0.44 ns
-after the tail turned on, and the gain to the drains was only 3.6. The transient S-curve gave 0.61 mV rms
+after the tail turned on, and the gain to the drains was only 3.6 (5.0 with the present design, both
+read from a one-strobe probe deck at +-0.5 mV that is not kept). The transient S-curve gave 0.61 mV rms
 at the comparator there, about 0.74 mV at the converter's input against the specification's 0.5 mV. At
 ss_cold (1.08 V) the same switch left the pair just enough headroom to decide a 0.5 LSB input in 2.5 ns.
 
@@ -56,8 +57,7 @@ timing across corners. The copied tail keeps one stage and one clock and costs a
 Figures
 -------
 
-From ``signoff sim signoff/adc.toml BENCH --corner CORNER`` on the schematic comparator, with the
-decision path's noise from the transient S-curve of ``benches/scurve.py``:
+On the schematic comparator, from the run named in each row:
 
 .. list-table::
    :header-rows: 1
@@ -66,29 +66,40 @@ decision path's noise from the transient S-curve of ``benches/scurve.py``:
      - tt
      - ss_cold
      - ff_hot
-   * - integration window, tail on to latch at VDDA/3, ps
+     - Run
+   * - integration window, tail on to the latch nodes at VDDA/3, ps
      - 974
-     - 1373
+     - 1459
      - 1190
-   * - gain from the input to the drains' peak
-     - 6.4
-     - 9.0
-     - 5.0
-   * - noise at the comparator's input, mV rms (S-curve, 450 decisions)
-     - 0.235
-     - below 0.2
-     - 0.31
+     - ``make scurve`` (its window deck)
+   * - noise at the comparator's input, S-curve, mV rms
+     - 0.256
+     - 0.143
+     - 0.337
+     - ``make scurve``, 1200 decisions (800 at ss_cold)
+   * - noise at the comparator's input, estimate, mV rms
+     - 0.270
+     - 0.154
+     - 0.395
+     - ``noise`` bench
    * - decision time for 0.5 LSB, ns (the specification's 3 ns)
-     - 1.48
-     - 2.58
+     - 1.47
+     - 2.57
      - 1.22
-   * - charge a strobe from VDDA, fC
-     - 633
-     -
-     -
-   * - energy a conversion (ten strobes and the 2 uA bias), pJ
-     - 8.3
-     -
-     -
+     - ``comparator`` bench, clean-clone CI run of commit 5af2597
+   * - code-dependent kick at the decision, mV (project's 1 mV)
+     - 0.27
+     - 0.34
+     - -0.23
+     - ``kickback`` bench, clean-clone CI run of commit 5af2597
+   * - offset, mean +-3 sigma of 10 draws, mV (project's 9 mV)
+     - -2.8
+     - -1.9
+     - 4.7
+     - ``offset`` bench, clean-clone CI run of commit 5af2597
 
-At 4 MS/s the comparator takes 33 uW at tt of the converter's 170 uW of analog and reference power.
+At tt the comparator takes 669 fC from VDDA for a strobe and 8.7 pJ for a conversion (ten strobes and
+the 2 uA bias), so 34.8 uW at 4 MS/s of the converter's 169 uW of analog and reference power
+(``comparator`` and ``power`` benches, clean-clone CI run of commit 5af2597). With the switch tail it drew about 0.4 pC a strobe in the one-strobe probe deck.
+The kick at the ss, -40 C, 1.32 V crossing reads 0.38 mV (``signoff sim signoff/adc.toml kickback
+--corner ss_cold --at vdd=1.32``).

@@ -183,11 +183,17 @@ and the crossings (sine record, below).
      - 0 and 0 LSB
      - 291.4 mV, 2.5 mV
    * - ss_cold (CI)
-     - 61.2 dB
-     - 60.9 dB
+     - 61.4 dB
+     - 60.8 dB
      - 3
-     - 1 and 0 LSB
+     - 0 and 0 LSB
      - 297.9 mV, 5.8 mV
+   * - ss, -40 C, 1.32 V
+     - 61.5 dB
+     - 62.3 dB
+     - 1
+     - 0 and 0 LSB
+     - 293.5 mV, 1.7 mV
    * - ff_hot
      - 62.2 dB
      - 62.8 dB
@@ -195,12 +201,10 @@ and the crossings (sine record, below).
      - 0 and 0 LSB
      - 287.4 mV, 1.6 mV
 
-The ss_cold figures come from the clean-clone CI run of commit cecbc74, and tt and ff_hot from
-``make sine`` on commit cecbc74 (``signoff sim benches/crossings.toml sine --corner CORNER``). Those two
-runs gave the model the kick and the DAC residue as well, which CI's does not since. The transistor and
-model figures agree within 1.5 dB at each corner. The four crossings in ``make sine`` were not run for
-this record, for lack of time. The first attempts at tt and ff_hot, on a machine shared with a CI run,
-ran out of the bench's 60-minute limit, and the second ones took the time that the crossings needed.
+The ss_cold figures come from the clean-clone CI run of commit 5af2597 and the crossing's from
+``make build/sine/ss_highvdd.log`` on the same design, both with two frames before the first flagged
+one and the model without the kick and the DAC residue. tt and ff_hot are from ``make sine`` on commit
+cecbc74, the design before the comparator's bias and the tracking frame, and were not run again.
 
 The transistor SNDR comes from 32 codes, so it carries the spread of a short record (the model's ideal
 converter gives 60.6 to 63.9 dB on 32 points of this tone, depending on its phase, against 61.5 dB
@@ -341,14 +345,18 @@ Run on every landing by ``.ci/run`` in a clean clone:
 - ``make rules``: our own measurement of the latch-up tie distance and the wide-metal spacing on the
   drawn CDAC.
 
-Run once outside CI, each recorded with its command: the transistor sine at tt, ff_hot and the four
-crossings (``make sine``, above), the crossings of supply, temperature and passives
-(``doc/crossings.rst``), mismatch of the comparator, the array, its 100-draw DNL bound and ``dc16``
-(``doc/mismatch.rst``), the comparator's transient S-curve (``make scurve``, ``doc/noise.rst``) and the
-power-down and wake-up characterisation above (``make characterise``). The characterisation and
-``make dc16-mismatch`` were made on the design before the bit drivers, the Vcm generator and the
-comparator's kick cancellation changed, and were not run again. The characterisation's wake-up times
-were set by the logic's latency, which did not change.
+Run once outside CI, each recorded with its command: the comparator's transient S-curve at every
+corner (``make scurve``, ``doc/noise.rst``), its offset over 100 draws at ff_hot (``make offset-draws``,
+``doc/mismatch.rst``) and the transistor sine at the ss, -40 C, 1.32 V crossing
+(``make build/sine/ss_highvdd.log``, 61.5 dB with the first flagged codes equal to steady running) on
+this design. Not run again on it: the sine at tt, ff_hot and the other three crossings (the table
+above is from the design before the comparator's bias and the tracking frame), the crossings of supply,
+temperature and passives (``doc/crossings.rst``), the array's mismatch records and ``make
+dc16-mismatch`` (``doc/mismatch.rst``), and the power-down and wake-up characterisation above, which
+was started and stopped for CPU time after 14 of its 23 runs (the 12 wake-up runs that finished read
+0.77 to 0.78 us, as the wakeup row does). The characterisation's table and plot are from the design
+before the bit drivers, the Vcm generator and the kick cancellation changed, when the first flagged
+code came 0.53 us after a release.
 
 Not run, or not covered:
 

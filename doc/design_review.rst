@@ -205,7 +205,7 @@ Review of the accuracy work
 After the DAC settling fix the converter was read again as netlists, benches and records, with a short
 S-curve and a 10-draw offset run at ff_hot and whole-ADC runs of inputs that the benches do not use.
 Figures below are from the schematic comparator with the extracted CDAC, from the runs named in each
-row; CI_RUN_NOTE.
+row; CI figures are from the clean-clone CI run of commit 5af2597.
 
 .. list-table::
    :header-rows: 1
@@ -220,24 +220,24 @@ row; CI_RUN_NOTE.
      - The noise row passed on a ``.noise`` estimate (0.41 mV at the converter's input at ff_hot) that the project's own transient S-curve contradicted (0.61 mV at the comparator, about 0.74 mV at the input). The estimate weighted the pair over the whole window and referred each frozen kT/C through a gain read at one instant.
      - serious
      - The estimate (``benches/noise.py``) now reads how far the decision moves for a charge pulse in each device's channel at points through the strobe, and for each reset switch's frozen kT/C, and adds the contributions in power (``doc/noise.rst``). The S-curve uses the same channel-current and frozen-charge sources. The comparator's tail now copies a 2 uA bias, with a wider pair and more integration capacitance (``doc/comparator.rst``).
-     - ROW28
+     - input_noise (estimate) in CI: 0.33, 0.19 and 0.48 mV at tt, ss_cold and ff_hot. input_noise_transient (300 decisions) in CI at ff_hot: 0.37 mV. ``make scurve`` (1200 decisions at tt and ff_hot, 800 at ss_cold): 0.31, 0.18 and 0.41 mV at the input, with the estimate 6 %, 8 % and 17 % above it at the comparator. Each source group alone agrees within 4 % at ff_hot. The 17 % at ff_hot stays open in ``signoff/pending``.
    * - 29
      - The untrimmed offset at ff_hot had a tail that ten draws cannot bound: 3.7 mV sigma over 100 draws, -9.2 to +7.8 mV, 11.8 mV at 3 sigma.
      - serious
      - The trim is sized in the next step of the design from a 100-draw run at ff_hot, recorded before and after the comparator's redesign.
-     - ROW29
+     - ``make offset-draws`` (100 draws at ff_hot, seed 7): 3.7 mV sigma (-9.19 to +7.81 mV) before the redesign, 1.83 mV (-5.13 to +3.68 mV) after. comparator_offset in CI: -2.8, -1.9 and 4.7 mV at 3 sigma, met untrimmed. The trim stays open for its own step.
    * - 30
      - CI had no CPU margin (199.1 CPU-minutes against 200), and the sine bench reran ``dac_settling`` for its model although its residue moves no code.
      - serious
      - The sine's model runs leave out ``dac_settling`` as ``dc16`` and ``convert`` do. ``dc16`` and ``convert`` run on a 200 ps step limit (same codes, 17 % less CPU) and the offset bisection on 50 ps (0.06 mV at most against 10 ps, a third of the CPU).
-     - ROW30
+     - Clean-clone CI run of commit 5af2597: 38 min 38 s and 221.7 CPU-minutes on 8 cores, over the 180 asked. The new rows (the S-curve, the alternating deck), the tracking frame in every run from reset and the noise estimate in every model draw cost more than the savings. Open.
    * - 31
      - The first flagged codes after reset or a release sat at the first_code row's limit, because the first flagged frame at ss_cold sampled with vcm 17 mV above its steady value.
      - serious
      - After idle the logic tracks for one whole frame and then converts one warm-up frame without DRDY, so the first flagged frame samples with vcm near its steady value. DRDY first rises about 0.78 us after a release.
-     - ROW31
+     - ``sine`` in CI at ss_cold: first_code 0 LSB and first_vcm 0.79 mV. ``wakeup`` in CI: 1.34, 1.11 and 1.65 mV after a release, wake-up 0.78 us at tt with no flagged code off. ``make build/sine/ss_highvdd.log`` (ss, -40 C, 1.32 V): first_code 0 LSB, first_vcm 1.13 mV, 61.5 dB. Closed.
    * - 32
      - A whole-ADC transient at ss_cold stopped with "timestep too small" as the SR latch flipped, with the input alternating between +-0.95 FS from frame to frame, and a stopped run's later measures could keep their last values.
      - moderate
      - The stop was not reproduced in about 25 runs of the same input (``doc/failures.rst``). The comparator's unloaded outn, which rose to 1.17 V at every flip, and the decision's route to the logic now carry 5 fF each. Every whole-ADC deck quits with an error when its transient ends before its stop time, and the block runner refuses a log with ngspice's abort messages.
-     - ROW32
+     - ``alternate`` in CI at ss_cold: codes 25 and 997 in every frame, alternate_shift 0 LSB. ``tests/test_end_check.py`` runs each whole-ADC deck's check on a circuit that stops early (must fail) and one that ends (must pass). The stop itself was not reproduced, so its cause stays open.

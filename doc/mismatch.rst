@@ -12,7 +12,7 @@ Comparator offset
 ``benches/offset.sp`` bisects the input that flips the decision, twelve steps over +-30 mV on a 50 ps
 step limit, within one run per sample, with the comparator loaded as it is at the top level. The row
 comparator_offset in ``signoff/adc.toml`` takes 10 samples at each corner and holds the mean +-3 sigma
-within the plan's budget of 9 mV. The figures below are from the samples that CI draws, in OFFSET_RUN.
+within the plan's budget of 9 mV. The figures below are from the samples that CI draws, in the clean-clone CI run of commit 5af2597.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,15 @@ within the plan's budget of 9 mV. The figures below are from the samples that CI
    * - Corner
      - Sigma, mV
      - Mean +-3 sigma, worst, mV
-OFFSET_TABLE
+   * - tt
+     - 0.92
+     - -2.8
+   * - ss_cold
+     - 0.64
+     - -1.9
+   * - ff_hot
+     - 1.55
+     - 4.7
 
 Ten draws cannot bound the tail that a trim must reach, so ``make offset-draws`` runs 100 draws at
 ff_hot (``signoff sim signoff/adc.toml offset --corner ff_hot --samples 100 --seed 7 -j 2``), once on

@@ -18,44 +18,48 @@ A split-capacitor CDAC samples the input on the bottom plates of its MSB sub-arr
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with min, typ and max over the corners, the timing, the power-down and wake-up characterisation, area, power and plots. The table below gives the rows that the specification binds and the project's rows on transistors. Model rows come from `model/` with its parameters taken from block runs of the same corner and mismatch draw (10 draws a corner). Transistor rows simulate the whole converter with the drawn CDAC as extracted (capacitance only), the other blocks as schematics with estimated wire loads and the logic co-simulated. Every figure is from `signoff run` on `signoff/cdac.toml` and `signoff/adc.toml` in the clean-clone CI run of commit cecbc74, which writes the full tables to `build/signoff/NAME/spec/table.md`.
+The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with min, typ and max over the corners, the timing, the power-down and wake-up characterisation, area, power and plots. The table below gives the rows that the specification binds and the project's rows on transistors. Model rows come from `model/` with its parameters taken from block runs of the same corner and mismatch draw (10 draws a corner). Transistor rows simulate the whole converter with the drawn CDAC as extracted (capacitance only), the other blocks as schematics with estimated wire loads and the logic co-simulated. Every figure is from `signoff run` on `signoff/cdac.toml` and `signoff/adc.toml` in the clean-clone CI run of commit 5af2597, which writes the full tables to `build/signoff/NAME/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|
-| sndr, worst of 10 draws | at least 56 dB | 60.2 | 60.8 | 58.7 | model, `model` |
-| sndr_transistor, 32 conversions of the sine (project's row) | at least 56 dB | | 61.2 | | transistors, `sine` |
+| sndr, worst of 10 draws | at least 56 dB | 60.1 | 60.8 | 58.9 | model, `model` |
+| sndr_transistor, 32 conversions of the sine (project's row) | at least 56 dB | | 61.4 | | transistors, `sine` |
 | dnl, peak at 3 sigma, mean of 10 draws | at most 0.5 LSB | 0.37 | 0.37 | 0.39 | model, `model` |
 | missing_codes, noiseless ramp of each of 10 draws | 0 | 0 | 0 | 0 | model, `model` |
-| dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.64 | 0.82 | 0.64 | transistors, `dc16` |
-| model_agreement (codes at the 16 inputs) | at most 1 code | 1 | 0 | 1 | model and transistors, `dc16` |
-| conversion (worst code error of seven DC points) | at most 4 LSB | 0.4 | 0.4 | 0.4 | transistors, `convert` |
-| steady_shift and steady_agreement, +-0.95 FS after reset and in steady running (project's rows) | at most 1 LSB, 1 code | 0, 0 | 0, 0 | 0, 0 | transistors and model, `convert` |
-| first_code, first flagged codes after reset and after a release with a moving input (project's row) | at most 1 LSB | | 1 | | transistors, `sine` |
-| dac_settling, worst residue at the strobe (project's row) | at most 0.1 LSB | 0.015 | 0.011 | 0.021 | transistors, `dac_settling` |
-| input_noise (kT/C and comparator, estimate from .noise) | at most 0.5 mV rms | 0.31 | 0.19 | 0.41 | transistors, `noise` |
+| dc_error (16 DC inputs, endpoint fit) | at most 1.5 LSB | 0.64 | 0.82 | 0.56 | transistors, `dc16` |
+| model_agreement (codes at the 16 inputs) | at most 1 code | 0 | 0 | 1 | model and transistors, `dc16` |
+| conversion (worst code error of seven DC points) | at most 4 LSB | 0.4 | 0.4 | 0.6 | transistors, `convert` |
+| steady_shift and steady_agreement, +-0.95 FS after reset and in steady running (project's rows) | at most 1 LSB, 1 code | 0, 0 | 0, 0 | 0, 1 | transistors and model, `convert` |
+| alternate_shift, +-0.95 FS alternating from frame to frame against repeated (project's row) | at most 1 LSB | | 0 | | transistors, `alternate` |
+| first_code, first flagged codes after reset and after a release with a moving input (project's row) | at most 1 LSB | | 0 | | transistors, `sine` |
+| first_vcm and wakeup_vcm, vcm at the first flagged sample against steady running (project's rows) | at most 4 mV | 1.34 | 0.79, 1.11 | 1.65 | transistors, `sine` and `wakeup` |
+| dac_settling, worst residue at the strobe (project's row) | at most 0.1 LSB | 0.031 | 0.022 | 0.043 | transistors, `dac_settling` |
+| input_noise (kT/C and comparator, estimate) | at most 0.5 mV rms | 0.33 | 0.19 | 0.48 | schematic comparator, `noise` |
+| input_noise_transient, S-curve of 300 decisions (project's row) | at most 0.5 mV rms | | | 0.37 | schematic comparator, `scurve` |
 | sampling_settling | at most 0.5 LSB | 0.004 | 0.007 | 0.008 | transistors, `sampling` |
-| comparator_decision (0.5 LSB) | at most 3 ns | 1.23 | 2.55 | 0.84 | schematic, `comparator` |
-| kickback_code, at the decision (project's row) | within 1 mV | 0.08 | 0.11 | 0.05 | transistors, `kickback` |
+| comparator_decision (0.5 LSB) | at most 3 ns | 1.47 | 2.57 | 1.22 | schematic, `comparator` |
+| kickback_code, at the decision (project's row) | within 1 mV | 0.27 | 0.34 | -0.23 | transistors, `kickback` |
 | vcm_phase_margin | at least 60 deg | 80.8 | 81.2 | 80.6 | schematic, `vcm_loop` |
-| wakeup | at most 1 us | 0.53 | 0.53 | 0.53 | transistors, `wakeup` |
-| power (analog and reference, 4 MS/s) | at most 200 uW | 157 | | | transistors, `power` |
-| powerdown_current | at most 1 uA | | | 0.15 | transistors, `powerdown` |
-| bridge_parasitic, CDAC DRC and LVS | at most 0.05 LSB, clean | 0.0005 | 0.024 | 0.028 | extracted CDAC, `signoff/cdac.toml` |
+| wakeup | at most 1 us | 0.78 | 0.78 | 0.78 | transistors, `wakeup` |
+| power (analog and reference, 4 MS/s) | at most 200 uW | 169 | | | transistors, `power` |
+| powerdown_current | at most 1 uA | | | 0.20 | transistors, `powerdown` |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus, `logic` |
-| logic setup, hold and strobe-gate slack, route violations | at least 0 ns, 0 | 0.69, 0.12, 0.22 ns, 0 | | | routed logic, `logic_flow` |
-| comparator_offset, 3 sigma of 10 draws (project's row) | within 9 mV | 8.6 | 4.4 | 16.7, unmet | schematic, `offset` |
+| logic setup, hold and strobe-gate slack, route violations | at least 0 ns, 0 | 0.72, 0.11, 0.22 ns, 0 | | | routed logic, `logic_flow` |
+| comparator_offset, mean +-3 sigma of 10 draws (project's row) | within 9 mV | -2.8 | -1.9 | 4.7 | schematic, `offset` |
 
-Every row of the specification is met on its own figure. Two things are open and listed in `signoff/pending`. The comparator's offset misses the plan's budget at ff_hot, worse than before since the kick cancellation became a replica of the input pair. And a transient S-curve of the comparator at ff_hot (`make scurve`, `doc/noise.rst`) gives 0.61 mV rms, which puts the input-referred noise near 0.74 mV against the specification's 0.5 mV, while the `.noise` estimate that the row holds reads 0.41 mV. With that noise the model's SNDR at ff_hot falls to about 57.3 dB in one draw, still above 56 dB. All four planted faults (a comparator reset device on the wrong phase, a boost capacitor a tenth of its size, a unit wired to the wrong bit in the drawn CDAC, and a bit index off by one in the logic) were caught in that run.
+The bridge row of the drawn CDAC, its DRC and LVS are in `signoff/cdac.toml`, which ends SIGNOFF PASS in the same run.
 
-The transistor sine at ss_cold gives 61.2 dB beside the model's 60.9 dB for the same samples. Its first flagged codes after reset sample with vcm 17 mV above its steady value and read 1 LSB off the same input in steady running, which is where the row sits. The other corners and the crossings are in the datasheet (`make sine`).
+Every row of the specification and every project row is met, and the converter's configuration ends SIGNOFF PASS. The comparator's tail now copies a 2 uA bias, so that the pair integrates on a set current at tt and ff_hot, with a wider pair and more integration capacitance (`doc/comparator.rst`). That brought the noise at ff_hot within the specification on our own transient S-curve as well as on the estimate, and halved the comparator's offset at ff_hot, which now meets the plan's budget untrimmed. The noise estimate (`benches/noise.py`, `doc/noise.rst`) follows the comparator's response to each noise source through the strobe. `make scurve` gives 0.31, 0.18 and 0.41 mV at the converter's input at tt, ss_cold and ff_hot (1200 decisions, 800 at ss_cold), and the estimate reads 6 %, 8 % and 17 % above it at the comparator. The 17 % at ff_hot is over the 15 % that we allow the two and stays open in `signoff/pending`, with the offset trim and the layouts of the blocks other than the CDAC. All four planted faults (a comparator reset device on the wrong phase, a boost capacitor a tenth of its size, a unit wired to the wrong bit in the drawn CDAC, and a bit index off by one in the logic) were caught in that run.
 
-Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator, the array, its 100-draw DNL bound and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dnl-bound`, `make dc16-mismatch`), the comparator's noise and its S-curve in `doc/noise.rst` (`make scurve`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`).
+After reset or a release the converter now tracks for one frame and converts one warm-up frame without DRDY, so the first flagged frame samples with vcm within 2 mV of its steady value and the first DRDY comes 0.78 us after a release. The transistor sine at ss_cold gives 61.4 dB and reads its first flagged codes equal to the same input phase in steady running. At the ss, -40 C, 1.32 V crossing it gives 61.5 dB with the first codes equal as well (`make build/sine/ss_highvdd.log`).
 
-That CI run (`.ci/run` in a clean clone with an empty HOME) passed in 49 min 50 s on 8 cores and took 255.6 CPU-minutes of user and system time, on a machine shared with two transistor sine runs. The model comparisons in `dc16`, `convert` and `sine` then stopped running the kick and DAC-residue decks, which moved no code, and the clean-clone CI run of commit 04a592a passed in 36 min 29 s and took 199.1 CPU-minutes (11 888 s user and 62 s system), just inside the 200 CPU-minute ceiling and over the 30-minute aim. Its figures equal the table's except model_agreement at ff_hot, which read 0.
+Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator (with its 100-draw offset record, `make offset-draws`), the array, its 100-draw DNL bound and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dnl-bound`, `make dc16-mismatch`), the comparator's noise and its S-curve in `doc/noise.rst` (`make scurve`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`). The datasheet lists which of them were not run again on this design.
+
+That CI run (`.ci/run` in a clean clone with an empty HOME, on 8 cores) passed in 38 min 38 s and took 221.7 CPU-minutes of user and system time (13 205 s user and 95 s system). That is over the 180 CPU-minutes that we aim for and the 30-minute aim. The largest parts are `dc16` (48 whole-ADC runs of three frames each), the model's 33 draws, which each run the noise estimate, and `convert`, `wakeup` and the transistor sine. The savings made so far (a 200 ps step limit for `dc16`, `convert` and `sine`, a 50 ps one for the offset bisection, eight points for the noise estimate) did not pay for the new rows and the tracking frame.
 
 ## Use
 
-The main job converts seven DC points with the whole ADC on transistors and the logic co-simulated, at the typical corner. The first four follow reset with the input moving by up to 1.9 V from frame to frame, and the last three (+-0.95 FS and mid-scale) are read after 1.25 us of running and printed beside the model's codes:
+The main job converts seven DC points with the whole ADC on transistors and the logic co-simulated, at the typical corner. The first four follow reset with the input moving by up to 1.9 V from frame to frame, and the last three (+-0.95 FS and mid-scale) are read after 1.5 us of running and printed beside the model's codes:
 
     make convert
 
