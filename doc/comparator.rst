@@ -99,7 +99,8 @@ On the schematic comparator, from the run named in each row:
      - ``offset`` bench, clean-clone CI run of commit 5af2597
 
 At tt the comparator takes 669 fC from VDDA for a strobe and 8.7 pJ for a conversion (ten strobes and
-the 2 uA bias), so 34.8 uW at 4 MS/s of the converter's 169 uW of analog and reference power
+the 2 uA bias), so 34.8 uW at 4 MS/s of the converter's 169 uW of analog and reference power at the
+``power`` bench's DC input of +0.3127 V (code 671)
 (``comparator`` and ``power`` benches, clean-clone CI run of commit 5af2597). With the switch tail it drew about 0.4 pC a strobe in the one-strobe probe deck.
 The kick at the ss, -40 C, 1.32 V crossing reads 0.38 mV (``signoff sim signoff/adc.toml kickback
 --corner ss_cold --at vdd=1.32``).

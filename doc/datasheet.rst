@@ -143,6 +143,12 @@ offset shifts every code alike and the endpoint fit removes it, so the code-leve
 Since the comparator gained integration gain for its noise (``doc/comparator.rst``) it is met at every
 corner.
 
+The power row is a typical figure at one input, not a maximum over inputs: a DC input of +0.3127 V
+differential (code 671) at tt, over the warm-up frame after reset, which are the ``power`` bench's input
+and window. Power follows the code, and most other inputs draw more: 14 of 16 DC inputs spread over
+the range do. Some DC inputs near negative full scale draw more than the specification's 200 uW (codes
+0, 4 and 32, for example), so the power row fails there (Power, below).
+
 Conversion on transistors
 -------------------------
 
@@ -327,10 +333,55 @@ Power
 -----
 
 At 4 MS/s and tt, the whole ADC on transistors with the extracted CDAC (``power`` bench) splits its
-power by supply, and the flow reports the logic's own. Power-down current is in the table of electrical
-characteristics.
+power by supply, and the flow reports the logic's own. The bench converts one DC input, +0.3127 V
+differential (code 671), and averages over the warm-up frame after reset, so its figures are typical
+at that input. Power-down current is in the table of electrical characteristics.
 
 .. include:: power.rst
+
+Power follows the code. The VDDA part stays near 112 uW, but the charge that the bit drivers take from
+VREF depends on the code: when the upper bits of the P code are clear, the N array holds the
+complement, so nearly every N plate is charged from VREF in each conversion while each P trial is also
+charged and dumped. The same bench at tt (transistors, extracted CDAC, logic co-simulated, same window)
+at other DC inputs reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC input, differential
+     - VDDA and VREF, uW
+     - of which VREF, uW
+   * - 16 inputs of the ``dc16`` bench, -0.97 to +0.97 V
+     - 163.3 to 198.2
+     - 51.6 to 86.2
+   * - -0.9355 V (code 32)
+     - 201.3
+     - 89.3
+   * - -0.9805 V (code 9)
+     - 199.7
+     - 87.7
+   * - -0.9903 V (code 4)
+     - 200.9
+     - 89.0
+   * - -0.9995 V (code 0)
+     - 201.4
+     - 89.8
+
+14 of the 16 ``dc16`` inputs draw more than the figure in the table above, and the two that draw less
+(+0.4958 and +0.6251 V) read 168.4 and 163.3 uW. At codes 0, 4 and 32 the macro draws more than the
+specification's 200 uW, so the power row fails at those inputs; the other inputs near negative full
+scale were not searched. These figures come from the ``power`` bench run outside CI on commit 566a0c8,
+the design of the sign-off run above:
+
+::
+
+   signoff sim signoff/adc.toml power --corner tt --at vd=0.3127,-0.9995 -j 2
+   signoff sim signoff/adc.toml power --corner tt --at vd=-0.9355,-0.9805,-0.9903 -j 3
+   signoff sim signoff/adc.toml power --corner tt -j 6 --at vd=-0.97,-0.79756,-0.66822,-0.53889,\
+     -0.40956,-0.28022,-0.15089,-0.02156,0.10778,0.23711,0.36644,0.49578,0.62511,0.75444,0.88378,0.97
+
+The first reads 169.14 uW at +0.3127 V, as the sign-off run does. The inputs of the second are those of
+``benches/dc16.py`` at a 1.0 V reference, rounded to 10 uV.
 
 What was run and what was not
 -----------------------------
@@ -348,15 +399,14 @@ Run on every landing by ``.ci/run`` in a clean clone:
 Run once outside CI, each recorded with its command: the comparator's transient S-curve at every
 corner (``make scurve``, ``doc/noise.rst``), its offset over 100 draws at ff_hot (``make offset-draws``,
 ``doc/mismatch.rst``) and the transistor sine at the ss, -40 C, 1.32 V crossing
-(``make build/sine/ss_highvdd.log``, 61.5 dB with the first flagged codes equal to steady running) on
-this design. Not run again on it: the sine at tt, ff_hot and the other three crossings (the table
-above is from the design before the comparator's bias and the tracking frame), the crossings of supply,
+(``make build/sine/ss_highvdd.log``, 61.5 dB with the first flagged codes equal to steady running) and
+the ``power`` bench at 20 other DC inputs at tt (Power, above) on this design. Not run again on it: the
+sine at tt, ff_hot and the other three crossings (the table above is from the design before the
+comparator's bias and the tracking frame), the crossings of supply,
 temperature and passives (``doc/crossings.rst``), the array's mismatch records and ``make
 dc16-mismatch`` (``doc/mismatch.rst``), and the power-down and wake-up characterisation above, which
 was started and stopped for CPU time after 14 of its 23 runs (the 12 wake-up runs that finished read
-0.77 to 0.78 us, as the wakeup row does). The characterisation's table and plot are from the design
-before the bit drivers, the Vcm generator and the kick cancellation changed, when the first flagged
-code came 0.53 us after a release.
+0.77 to 0.78 us, as the wakeup row does).
 
 Not run, or not covered:
 
