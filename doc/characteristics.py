@@ -17,7 +17,6 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # The power bench converts one DC input, and the reference charge follows the code, so its figure is a
 # typical at that input: the table gives it in the typ column alone.
 POWER_INPUT = "DC input of +0.3127 V differential (code 671), warm-up frame after reset"
-POWER_INPUT_ROW = f"Analog and reference power, 4 MS/s, {POWER_INPUT}; it follows the code (Power)"
 TYPICAL_ONLY = {"power"}
 
 # row, parameter, view
@@ -47,7 +46,8 @@ ROWS = [
     ("adc", "wakeup", "Wake-up time from PD release", "transistors, extracted CDAC"),
     ("adc", "wakeup_flagged_codes", "Flagged codes off by over 1 LSB after release", "transistors, extracted CDAC"),
     ("adc", "wakeup_vcm", "vcm at the first flagged sample after a release, against steady running", "transistors, extracted CDAC"),
-    ("adc", "power", POWER_INPUT_ROW, "transistors, extracted CDAC"),
+    ("adc", "power", f"Analog and reference power, 4 MS/s, {POWER_INPUT}; it follows the code (Power)",
+     "transistors, extracted CDAC"),
     ("adc", "powerdown_current", "Power-down current", "transistors, extracted CDAC"),
     ("cdac", "bridge_parasitic", "LSB sub-array weight error", "extracted"),
     ("cdac", "unit_mismatch", "Unit capacitor sigma, 8 draws", "extracted"),

@@ -145,9 +145,9 @@ corner.
 
 The power row is a typical figure at one input, not a maximum over inputs: a DC input of +0.3127 V
 differential (code 671) at tt, over the warm-up frame after reset, which are the ``power`` bench's input
-and window. Power follows the code, and most other inputs draw more: 14 of 16 DC inputs spread over
-the range do. Some DC inputs near negative full scale draw more than the specification's 200 uW (codes
-0, 4 and 32, for example), so the power row fails there (Power, below).
+and window (173.2 uW there in steady running). Power follows the code, and most other inputs draw
+more: 14 of 16 DC inputs spread over the range do. Some DC inputs in the lower part of the range draw
+more than the specification's 200 uW (code 0, for example), so the power row fails there (Power, below).
 
 Conversion on transistors
 -------------------------
@@ -333,45 +333,161 @@ Power
 -----
 
 At 4 MS/s and tt, the whole ADC on transistors with the extracted CDAC (``power`` bench) splits its
-power by supply, and the flow reports the logic's own. The bench converts one DC input, +0.3127 V
-differential (code 671), and averages over the warm-up frame after reset, so its figures are typical
-at that input. Power-down current is in the table of electrical characteristics.
+power by supply, and the flow reports the logic's own. The bench's figures are typical at its one DC
+input, named in the first row. Power-down current is in the table of electrical characteristics.
 
 .. include:: power.rst
 
-Power follows the code. The VDDA part stays near 112 uW, but the charge that the bit drivers take from
-VREF depends on the code: when the upper bits of the P code are clear, the N array holds the
-complement, so nearly every N plate is charged from VREF in each conversion while each P trial is also
-charged and dumped. The same bench at tt (transistors, extracted CDAC, logic co-simulated, same window)
-at other DC inputs reads:
+Power follows the code. VDDA stays between 111.6 and 113.6 uW at every input below, but the charge that
+the bit drivers take from VREF depends on the code: when the upper bits of the P code are clear, the N
+array holds the complement, so nearly every N plate is charged from VREF in each conversion while each
+P trial is also charged and dumped. The same bench at tt (transistors, extracted CDAC, logic
+co-simulated) at 21 DC inputs, over its own window (the warm-up frame after reset) and over the sixth
+frame, after 1.25 us of running:
 
 .. list-table::
    :header-rows: 1
 
    * - DC input, differential
-     - VDDA and VREF, uW
+     - Ideal code
+     - Warm-up frame: VDDA and VREF, uW
      - of which VREF, uW
-   * - 16 inputs of the ``dc16`` bench, -0.97 to +0.97 V
-     - 163.3 to 198.2
-     - 51.6 to 86.2
-   * - -0.9355 V (code 32)
-     - 201.3
-     - 89.3
-   * - -0.9805 V (code 9)
-     - 199.7
-     - 87.7
-   * - -0.9903 V (code 4)
-     - 200.9
-     - 89.0
-   * - -0.9995 V (code 0)
+     - Sixth frame: VDDA and VREF, uW
+     - of which VREF, uW
+   * - -0.9995 V
+     - 0
      - 201.4
      - 89.8
+     - 205.7
+     - 92.9
+   * - -0.9903 V
+     - 4
+     - 200.9
+     - 89.0
+     - 204.4
+     - 91.3
+   * - -0.9805 V
+     - 9
+     - 199.7
+     - 87.7
+     - 202.8
+     - 89.5
+   * - -0.97 V
+     - 14
+     - 196.5
+     - 84.6
+     - 199.5
+     - 86.3
+   * - -0.9355 V
+     - 32
+     - 201.3
+     - 89.3
+     - 205.6
+     - 92.4
+   * - -0.79756 V
+     - 103
+     - 198.2
+     - 86.2
+     - 201.3
+     - 88.0
+   * - -0.66822 V
+     - 169
+     - 197.9
+     - 85.6
+     - 200.8
+     - 87.2
+   * - -0.53889 V
+     - 235
+     - 194.9
+     - 82.8
+     - 197.7
+     - 84.3
+   * - -0.40956 V
+     - 301
+     - 193.8
+     - 81.6
+     - 196.6
+     - 83.1
+   * - -0.28022 V
+     - 368
+     - 190.8
+     - 78.8
+     - 193.5
+     - 80.3
+   * - -0.15089 V
+     - 434
+     - 187.7
+     - 75.5
+     - 190.3
+     - 76.9
+   * - -0.02156 V
+     - 500
+     - 183.8
+     - 71.7
+     - 186.4
+     - 73.1
+   * - +0.10778 V
+     - 566
+     - 182.0
+     - 69.9
+     - 184.9
+     - 71.6
+   * - +0.23711 V
+     - 632
+     - 178.5
+     - 66.6
+     - 181.5
+     - 68.3
+   * - +0.3127 V (the bench's input)
+     - 671
+     - 169.1
+     - 57.3
+     - 173.2
+     - 60.1
+   * - +0.36644 V
+     - 699
+     - 173.6
+     - 61.5
+     - 176.8
+     - 63.5
+   * - +0.49578 V
+     - 765
+     - 168.4
+     - 56.5
+     - 171.9
+     - 58.8
+   * - +0.62511 V
+     - 831
+     - 163.3
+     - 51.6
+     - 167.4
+     - 54.5
+   * - +0.75444 V
+     - 897
+     - 180.9
+     - 69.1
+     - 184.8
+     - 71.8
+   * - +0.88378 V
+     - 963
+     - 177.5
+     - 65.7
+     - 180.9
+     - 67.6
+   * - +0.97 V
+     - 1008
+     - 170.5
+     - 58.9
+     - 173.5
+     - 60.4
 
-14 of the 16 ``dc16`` inputs draw more than the figure in the table above, and the two that draw less
-(+0.4958 and +0.6251 V) read 168.4 and 163.3 uW. At codes 0, 4 and 32 the macro draws more than the
-specification's 200 uW, so the power row fails at those inputs; the other inputs near negative full
-scale were not searched. These figures come from the ``power`` bench run outside CI on commit 566a0c8,
-the design of the sign-off run above:
+In steady running every input draws 2.9 to 4.3 uW more than in the warm-up frame, so the bench's input
+draws 173.2 uW there. 14 of the 16 inputs of the ``dc16`` bench (-0.97 to +0.97 V) draw more than the
+bench's input in either window, and six of the 21 inputs draw more than the specification's 200 uW in
+steady running (codes 0, 4, 9, 32, 103 and 169; codes 0, 4 and 32 in the warm-up frame as well), so the
+power row fails at those inputs. Inputs between these were not searched. These figures come from runs of
+the ``power`` bench outside CI on commit 566a0c8, the design of the sign-off run above; ``t0`` moves the
+bench's window and stop time by whole frames, to the sixth frame (1.289 to 1.539 us) in the last:
 
 ::
 
@@ -379,9 +495,12 @@ the design of the sign-off run above:
    signoff sim signoff/adc.toml power --corner tt --at vd=-0.9355,-0.9805,-0.9903 -j 3
    signoff sim signoff/adc.toml power --corner tt -j 6 --at vd=-0.97,-0.79756,-0.66822,-0.53889,\
      -0.40956,-0.28022,-0.15089,-0.02156,0.10778,0.23711,0.36644,0.49578,0.62511,0.75444,0.88378,0.97
+   signoff sim signoff/adc.toml power --corner tt -j 8 --at t0=1.0390625u --at vd=0.3127,-0.9355,\
+     -0.9805,-0.9903,-0.9995,-0.97,-0.79756,-0.66822,-0.53889,-0.40956,-0.28022,-0.15089,-0.02156,\
+     0.10778,0.23711,0.36644,0.49578,0.62511,0.75444,0.88378,0.97
 
-The first reads 169.14 uW at +0.3127 V, as the sign-off run does. The inputs of the second are those of
-``benches/dc16.py`` at a 1.0 V reference, rounded to 10 uV.
+The first reads 169.14 uW at +0.3127 V, as the sign-off run does. The 16 inputs of the third are those
+of ``benches/dc16.py`` at a 1.0 V reference, rounded to 10 uV.
 
 What was run and what was not
 -----------------------------
@@ -400,7 +519,7 @@ Run once outside CI, each recorded with its command: the comparator's transient 
 corner (``make scurve``, ``doc/noise.rst``), its offset over 100 draws at ff_hot (``make offset-draws``,
 ``doc/mismatch.rst``) and the transistor sine at the ss, -40 C, 1.32 V crossing
 (``make build/sine/ss_highvdd.log``, 61.5 dB with the first flagged codes equal to steady running) and
-the ``power`` bench at 20 other DC inputs at tt (Power, above) on this design. Not run again on it: the
+the ``power`` bench at 21 DC inputs at tt, in two windows (Power, above), on this design. Not run again on it: the
 sine at tt, ff_hot and the other three crossings (the table above is from the design before the
 comparator's bias and the tracking frame), the crossings of supply,
 temperature and passives (``doc/crossings.rst``), the array's mismatch records and ``make

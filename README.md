@@ -49,7 +49,7 @@ The datasheet, `doc/datasheet.rst`, has the full electrical characteristics with
 
 The bridge row of the drawn CDAC, its DRC and LVS are in `signoff/cdac.toml`, which ends SIGNOFF PASS in the same run.
 
-Every row of the specification and every project row is met at the inputs that their benches use, and the converter's configuration ends SIGNOFF PASS. The power row holds at one input only. Power follows the code, because the charge that the bit drivers take from VREF depends on it, so most other inputs draw more than the 169 uW in the table: the same bench at tt reads 163.3 to 198.2 uW over 16 DC inputs spread from -0.97 to +0.97 V, 14 of them above 169 uW. Some DC inputs near negative full scale draw more than the specification's 200 uW, so the power row fails there: 201.4 uW at code 0, 200.9 uW at code 4 and 201.3 uW at code 32. Those runs were made outside CI on commit 566a0c8, the same design, and the datasheet's Power section lists their commands. The comparator's tail now copies a 2 uA bias, so that the pair integrates on a set current at tt and ff_hot, with a wider pair and more integration capacitance (`doc/comparator.rst`). That brought the noise at ff_hot within the specification on our own transient S-curve as well as on the estimate, and halved the comparator's offset at ff_hot, which now meets the plan's budget untrimmed. The noise estimate (`benches/noise.py`, `doc/noise.rst`) follows the comparator's response to each noise source through the strobe. `make scurve` gives 0.31, 0.18 and 0.41 mV at the converter's input at tt, ss_cold and ff_hot (1200 decisions, 800 at ss_cold), and the estimate reads 6 %, 8 % and 17 % above it at the comparator. The 17 % at ff_hot is over the 15 % that we allow the two and stays open in `signoff/pending`, with the offset trim and the layouts of the blocks other than the CDAC. All four planted faults (a comparator reset device on the wrong phase, a boost capacitor a tenth of its size, a unit wired to the wrong bit in the drawn CDAC, and a bit index off by one in the logic) were caught in that run.
+Every row of the specification and every project row is met at the inputs that their benches use, and the converter's configuration ends SIGNOFF PASS. The power row holds at one input only. Power follows the code, because the charge that the bit drivers take from VREF depends on it, so most other inputs draw more than the 169 uW in the table: over 16 DC inputs spread from -0.97 to +0.97 V the same bench at tt reads 163.3 to 198.2 uW in its window, the warm-up frame after reset, and 167.4 to 201.3 uW in the sixth frame, after 1.25 us of running, with 14 of the 16 above the bench's input in both (which draws 173.2 uW in the sixth frame). Some DC inputs in the lower part of the range draw more than the specification's 200 uW, so the power row fails there: in steady running 205.7 uW at code 0, 205.6 uW at code 32, 201.3 uW at code 103 and 200.8 uW at code 169, six of 21 inputs in all. Those runs are of transistors with the extracted CDAC and the logic co-simulated, made outside CI on commit 566a0c8, the same design; the datasheet's Power section gives every input and the commands, and `signoff/pending` lists the row. The comparator's tail now copies a 2 uA bias, so that the pair integrates on a set current at tt and ff_hot, with a wider pair and more integration capacitance (`doc/comparator.rst`). That brought the noise at ff_hot within the specification on our own transient S-curve as well as on the estimate, and halved the comparator's offset at ff_hot, which now meets the plan's budget untrimmed. The noise estimate (`benches/noise.py`, `doc/noise.rst`) follows the comparator's response to each noise source through the strobe. `make scurve` gives 0.31, 0.18 and 0.41 mV at the converter's input at tt, ss_cold and ff_hot (1200 decisions, 800 at ss_cold), and the estimate reads 6 %, 8 % and 17 % above it at the comparator. The 17 % at ff_hot is over the 15 % that we allow the two and stays open in `signoff/pending`, with the offset trim and the layouts of the blocks other than the CDAC. All four planted faults (a comparator reset device on the wrong phase, a boost capacitor a tenth of its size, a unit wired to the wrong bit in the drawn CDAC, and a bit index off by one in the logic) were caught in that run.
 
 After reset or a release the converter now tracks for one frame and converts one warm-up frame without DRDY, so the first flagged frame samples with vcm within 2 mV of its steady value and the first DRDY comes 0.78 us after a release. The transistor sine at ss_cold gives 61.4 dB and reads its first flagged codes equal to the same input phase in steady running. At the ss, -40 C, 1.32 V crossing it gives 61.5 dB with the first codes equal as well (`make build/sine/ss_highvdd.log`).
 
