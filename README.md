@@ -55,7 +55,7 @@ After reset or a release the converter now tracks for one frame and converts one
 
 Other records, each with the command that made it: the crossings of supply, temperature and passives in `doc/crossings.rst` (`make -k -j4 crossings`), mismatch of the comparator (with its 100-draw offset record, `make offset-draws`), the array, its 100-draw DNL bound and `dc16` in `doc/mismatch.rst` (`make cdac-mismatch`, `make dnl-bound`, `make dc16-mismatch`), the comparator's noise and its S-curve in `doc/noise.rst` (`make scurve`), and the power-down and wake-up characterisation in the datasheet (`make -j3 characterise`). The datasheet lists which of them were not run again on this design.
 
-That CI run (`.ci/run` in a clean clone with an empty HOME, on 8 cores) passed in 38 min 38 s and took 221.7 CPU-minutes of user and system time (13 205 s user and 95 s system). That is over the 180 CPU-minutes that we aim for and the 30-minute aim. The largest parts are `dc16` (48 whole-ADC runs of three frames each), the model's 33 draws, which each run the noise estimate, and `convert`, `wakeup` and the transistor sine. The savings made so far (a 200 ps step limit for `dc16`, `convert` and `sine`, a 50 ps one for the offset bisection, eight points for the noise estimate) did not pay for the new rows and the tracking frame. A later clean-clone run of commit f38746c, whose changes from 5af2597 are documents and their generator only, ended SIGNOFF PASS on both configurations with 440 tests passed, and `doc/characteristics.py` run on its logs wrote the datasheet's tables unchanged. It took 88 min 49 s and 503.2 CPU-minutes (30 023 s user and 170 s system) on the 8 cores of a 2.0 GHz Xeon: the same work cost 2.3 times the CPU time of the earlier run, so the CPU time of CI depends on the machine as well. Both runs are over the aims, and the later one is within 32 minutes of the 120 at which CI stops.
+That CI run (`.ci/run` in a clean clone with an empty HOME, on 8 cores) passed in 38 min 38 s and took 221.7 CPU-minutes of user and system time (13 205 s user and 95 s system). That is over the 180 CPU-minutes that we aim for and the 30-minute aim. The largest parts are `dc16` (48 whole-ADC runs of three frames each), the model's 33 draws, which each run the noise estimate, and `convert`, `wakeup` and the transistor sine. The savings made so far (a 200 ps step limit for `dc16`, `convert` and `sine`, a 50 ps one for the offset bisection, eight points for the noise estimate) did not pay for the new rows and the tracking frame. A later clean-clone run of commit 9c0c9ec, whose changes from 5af2597 are documents, their generator and the pending list only, ended SIGNOFF PASS on both configurations with 440 tests passed, and `doc/characteristics.py` run on its logs wrote the datasheet's tables unchanged. It took 90 min 30 s and 530.5 CPU-minutes (31 646 s user and 184 s system) on the 8 cores of a 2.0 GHz Xeon, and a run of f38746c before it 88 min 49 s and 503.2 CPU-minutes: the same work cost 2.4 times the CPU time of the earlier run, so the CPU time of CI depends on the machine as well. All three runs are over the aims, the CPU time stays open in `signoff/pending`, and the last run ended within 30 minutes of the 120 at which CI stops.
 
 ## Use
 
